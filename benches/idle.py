@@ -1,0 +1,86 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cornerref import corner, emit, read_raw, require_transistors, run_folder, window_mean
+
+CODE_NAMES = ("ss", "tt", "ff")
+MEASURE = (2.0e-3, 3.0e-3)
+
+folder = run_folder()
+setting = corner()
+vdd = setting["vdd"]
+if setting["replica"] not in (0, 1, 2):
+    raise SystemExit("the corner carries no replica parameter")
+chosen = CODE_NAMES[setting["replica"]]
+
+
+def pulse(start, stop):
+    return f"pwl(0 0 {start} 0 {start + 1e-9} {vdd} {stop} {vdd} {stop + 1e-9} 0)"
+
+
+def held_until(stop):
+    return f"pwl(0 {vdd} {stop} {vdd} {stop + 1e-9} 0)"
+
+
+# all replicas merged while the sensor runs, then the chosen one alone
+sources = [f"vosc_en osc_en_in 0 {pulse(50e-6, 650e-6)}"]
+for name in CODE_NAMES:
+    sources.append(f"ven_{name} en_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(750e-6)))
+    sources.append(f"vsel_{name} sel_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(700e-6)))
+
+pins = ["osc_en"] + [f"{kind}_{name}" for name in CODE_NAMES for kind in ("en", "sel")]
+deck = f"""idle: supply current after calibration, code {setting['replica']}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/fixture.spice
+.include {ROOT}/spice/cumcornerref_analog.spice
+.temp {setting['temp']}
+.param vdd={vdd}
+
+vsource source 0 {vdd}
+xfeed source vdd supply_feed
+vmeter vdd vdd_ip 0
+{chr(10).join(sources)}
+{chr(10).join(f"xd_{pin} {pin}_in {pin} vdd 0 pin_driver" for pin in pins)}
+xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xload vref 0 vref_load
+xclk_fast clk_fast vdd 0 clock_load
+xclk_slow clk_slow vdd 0 clock_load
+
+.control
+set num_threads=1
+save i(vmeter) v(vref) v(clk_fast) v(clk_slow)
+tran 1n 3m 0 2u
+write idle.raw i(vmeter) v(vref) v(clk_fast) v(clk_slow)
+.endc
+.end
+"""
+(folder / "idle.sp").write_text(deck)
+run = subprocess.run(["ngspice", "-b", "idle.sp"], cwd=folder, capture_output=True, text=True)
+(folder / "idle.ngspice.log").write_text(run.stdout + run.stderr)
+if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+    raise SystemExit(f"ngspice failed on the idle deck, see {folder / 'idle.ngspice.log'}")
+require_transistors(folder, ["ref_core", "sensor"])
+
+traces = read_raw(folder / "idle.raw", ["i(vmeter)", "v(clk_fast)", "v(clk_slow)"])
+time = traces["axis"]
+analog = window_mean(time, traces["i(vmeter)"], *MEASURE)
+tail = time > MEASURE[0]
+for clock in ("clk_fast", "clk_slow"):
+    if traces[f"v({clock})"][tail].max() > 0.1 * vdd:
+        raise SystemExit(f"{clock} is not held low after the sensor is disabled")
+
+leakage = subprocess.run([sys.executable, str(ROOT / "flow" / "leakage.py")], cwd=ROOT, capture_output=True, text=True)
+match = re.search(r"^logic_leak_na\s*=\s*([0-9.eE+-]+)", leakage.stdout, re.M)
+if leakage.returncode != 0 or match is None:
+    raise SystemExit("the logic's leakage figure could not be made:\n" + leakage.stdout + leakage.stderr)
+logic = float(match.group(1)) * 1e-9
+
+emit("idd_analog_na", analog * 1e9)
+emit("idd_logic_na", logic * 1e9)
+emit("idd_na", (analog + logic) * 1e9)

@@ -1,0 +1,16 @@
+line: vref of the corner's replica over the 1.0 to 1.8 v supply
+.include benches/fixture.spice
+.include spice/cumcornerref_analog.spice
+
+vsource source 0 {vdd}
+xfeed source vdd supply_feed
+xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff corner_pins
+xoff vdd 0 osc_en clk_fast clk_slow sensor_off
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xload vref 0 vref_load
+
+.control
+dc vsource 1.0 1.8 0.05
+write line.raw v(vref) v(source)
+.endc
+.end

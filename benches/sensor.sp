@@ -1,0 +1,28 @@
+sensor: both rings from a 10 us supply ramp, enabled 20 us after it, counted as the search counts
+.include benches/fixture.spice
+.include spice/cumcornerref_analog.spice
+
+vsource source 0 pwl(0 0 10u {vdd})
+xfeed source vdd supply_feed
+
+* replicas merged, as during a search
+xd_en_ss vdd en_ss vdd 0 pin_driver
+xd_en_tt vdd en_tt vdd 0 pin_driver
+xd_en_ff vdd en_ff vdd 0 pin_driver
+xd_sel_ss vdd sel_ss vdd 0 pin_driver
+xd_sel_tt vdd sel_tt vdd 0 pin_driver
+xd_sel_ff vdd sel_ff vdd 0 pin_driver
+vosc_en osc_en_in 0 pwl(0 0 30u 0 30.001u {vdd})
+xd_osc_en osc_en_in osc_en vdd 0 pin_driver
+
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xload vref 0 vref_load
+xclk_fast clk_fast vdd 0 clock_load
+xclk_slow clk_slow vdd 0 clock_load
+
+.control
+save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
+tran 1n 2.2m 0 2u
+write sensor.raw v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
+.endc
+.end

@@ -1,0 +1,40 @@
+from .rawfile import RawError, read_raw
+from .measure import (
+    box_line_pct_per_v,
+    box_tc_ppm,
+    count_rising,
+    crossings,
+    edge_times,
+    fit_tau,
+    band_excursion,
+    settle_time,
+    window_mean,
+    worst,
+)
+from .figures import emit
+from .search import CODES, code_for, count_window, read_thresholds
+from .bench import BenchError, corner, require_transistors, run_folder
+
+__all__ = [
+    "RawError",
+    "read_raw",
+    "box_line_pct_per_v",
+    "box_tc_ppm",
+    "count_rising",
+    "crossings",
+    "edge_times",
+    "fit_tau",
+    "band_excursion",
+    "settle_time",
+    "window_mean",
+    "worst",
+    "emit",
+    "BenchError",
+    "corner",
+    "require_transistors",
+    "run_folder",
+    "CODES",
+    "code_for",
+    "count_window",
+    "read_thresholds",
+]

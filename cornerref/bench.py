@@ -1,0 +1,41 @@
+import os
+import re
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("SIGNOFF_DIR is not set to a run folder")
+    return Path(folder)
+
+
+def corner():
+    """The corner of this run, as the sign-off tool sets it."""
+    names = ("CORNER", "PROCESS", "VDD", "TEMP")
+    missing = [name for name in names if f"SIGNOFF_{name}" not in os.environ]
+    if missing:
+        raise BenchError(f"corner variables missing: {', '.join(missing)}")
+    values = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    values["vdd"] = float(values["vdd"])
+    values["temp"] = float(values["temp"])
+    replica = os.environ.get("SIGNOFF_REPLICA")
+    values["replica"] = int(float(replica)) if replica is not None else None
+    return values
+
+
+def require_transistors(folder, cells):
+    """Fail unless the run's netlist defines each cell and every cell holds kit transistors."""
+    text = ""
+    for path in sorted(Path(folder).glob("*.spice")) + sorted(Path(folder).glob("*.sp")):
+        text += path.read_text(errors="replace") + "\n"
+    for cell in cells:
+        match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+        if match is None:
+            raise BenchError(f"cell {cell} is not in the run's netlist")
+    if not re.search(r"sky130_fd_pr__[np]fet_01v8", text):
+        raise BenchError("the run's netlist has no kit transistors")

@@ -1,0 +1,143 @@
+import math
+
+import numpy as np
+
+
+def _finite(*arrays):
+    for array in arrays:
+        if len(array) == 0 or not np.all(np.isfinite(array)):
+            raise ValueError("empty or non-finite input")
+
+
+def worst(values, sense):
+    """Worst of a set of figures: the largest for 'max', the smallest for 'min', the largest magnitude for 'abs'."""
+    values = np.asarray(list(values), dtype=float)
+    _finite(values)
+    if sense == "max":
+        return float(values.max())
+    if sense == "min":
+        return float(values.min())
+    if sense == "abs":
+        return float(values[np.argmax(np.abs(values))])
+    raise ValueError(f"unknown sense {sense!r}")
+
+
+def box_tc_ppm(temperature, value, nominal):
+    """Box-method temperature coefficient: (max - min) / (nominal x temperature span), in ppm/C."""
+    temperature = np.asarray(temperature, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(temperature, value)
+    span = temperature.max() - temperature.min()
+    if span <= 0 or nominal <= 0 or len(value) != len(temperature):
+        raise ValueError("box method needs a temperature span and a positive nominal")
+    return float((value.max() - value.min()) / (nominal * span) * 1e6)
+
+
+def box_line_pct_per_v(supply, value, nominal):
+    """Box-method line sensitivity: (max - min) / (nominal x supply span), in %/V."""
+    supply = np.asarray(supply, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(supply, value)
+    span = supply.max() - supply.min()
+    if span <= 0 or nominal <= 0 or len(value) != len(supply):
+        raise ValueError("box method needs a supply span and a positive nominal")
+    return float((value.max() - value.min()) / (nominal * span) * 100)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start}..{stop} outside the run {time[0]}..{time[-1]}")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def settle_time(time, value, final, tolerance=0.01, start=0.0):
+    """Last time after start that value lies more than tolerance x |final| from final, counted from start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    band = tolerance * abs(final)
+    if band <= 0:
+        raise ValueError("settling needs a non-zero final value")
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        return math.inf
+    # interpolate the return into the band
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(value[last] - final), abs(value[last + 1] - final)
+    crossing = t0 + (t1 - t0) * (e0 - band) / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - start)
+
+
+def crossings(time, value, level, direction):
+    """Interpolated times at which value crosses level, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    above = value >= level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    fraction = (level - v0) / (v1 - v0)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def count_rising(time, value, level, start, stop):
+    """Rising crossings of level between start and stop."""
+    edges = crossings(time, value, level, +1)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def edge_times(time, value, low, high, direction):
+    """10-to-90%-style transition times between the levels low and high, for every full edge."""
+    if direction > 0:
+        first, second = crossings(time, value, low, +1), crossings(time, value, high, +1)
+    else:
+        first, second = crossings(time, value, high, -1), crossings(time, value, low, -1)
+    durations = []
+    for begin in first:
+        later = second[second >= begin]
+        if len(later) == 0:
+            break
+        durations.append(later[0] - begin)
+    return np.asarray(durations)
+
+
+def fit_tau(time, value, start, final, upper=0.8, lower=0.1):
+    """Time constant of an exponential approach to final after start, fitted where the error
+    lies between upper and lower times the error at start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    after = time >= start
+    error = np.abs(value[after] - final)
+    span = time[after]
+    if len(error) < 3 or error[0] <= 0:
+        raise ValueError("no step to fit")
+    keep = (error <= upper * error[0]) & (error >= lower * error[0])
+    if np.count_nonzero(keep) < 3:
+        raise ValueError("too few points in the fit window")
+    slope, _ = np.polyfit(span[keep], np.log(error[keep]), 1)
+    if slope >= 0:
+        raise ValueError("the error does not decay")
+    return float(-1.0 / slope)
+
+
+def band_excursion(value, low, high):
+    """Largest distance by which value leaves the band low..high (0 when it stays inside)."""
+    value = np.asarray(value, dtype=float)
+    _finite(value)
+    low, high = min(low, high), max(low, high)
+    return float(max(0.0, np.max(value - high), np.max(low - value)))

@@ -1,0 +1,119 @@
+calibration logic through d_cosim: one search from reset release, then a second after an rst_n pulse
+
+.param vdd=1.2
+
+* the library path is relative to the project's root, where this deck is run
+.model calibration d_cosim simulation="build/cosim/calibration_cosim.so" delay=1n
+
+.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.2n fall_delay=0.2n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=1n t_fall=1n
+
+vdd vdd 0 {vdd}
+
+* reset released at 20 us, pulsed low again from 1 ms to 1.01 ms
+vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd} 1m {vdd} 1.000002m 0 1.01m 0 1.010002m {vdd})
+
+* ring stand-ins: 30 kHz slow, fast at 20 times that for the first search and
+* 30 times for the second, so each search has its own expected code
+vslow slow_free 0 pulse(0 {vdd} 0 1n 1n {16.6667u-1n} 33.3333u)
+vfast1 fast_first 0 pulse(0 {vdd} 0 1n 1n {0.83333u-1n} 1.66667u)
+vfast2 fast_second 0 pulse(0 {vdd} 0 1n 1n {0.55556u-1n} 1.11111u)
+
+* a ring runs only while osc_en is high and is held low otherwise
+bslow clk_slow 0 v = v(osc_en) * v(slow_free) / {vdd}
+bfast clk_fast 0 v = v(osc_en) * (time < 1m ? v(fast_first) : v(fast_second)) / {vdd}
+
+ain [rst_n clk_slow clk_fast] [rst_n_d clk_slow_d clk_fast_d] to_logic
+alogic [rst_n_d clk_slow_d clk_fast_d]
++ [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d code1_d code0_d done_d] calibration
+aout [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d code1_d code0_d done_d]
++ [osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code1 code0 done] to_analog
+
+.control
+set num_threads=1
+save v(vdd) v(osc_en) v(clk_fast) v(clk_slow) v(done) v(code1) v(code0) v(en_ss) v(en_tt) v(en_ff) v(sel_ss) v(sel_tt) v(sel_ff)
+tran 20n 2m
+
+meas tran rail find v(vdd) at=1u
+let half = rail / 2
+
+* held in reset with no clock
+meas tran en_ss_r find v(en_ss) at=10u
+meas tran en_tt_r find v(en_tt) at=10u
+meas tran en_ff_r find v(en_ff) at=10u
+meas tran sel_ss_r find v(sel_ss) at=10u
+meas tran sel_tt_r find v(sel_tt) at=10u
+meas tran sel_ff_r find v(sel_ff) at=10u
+meas tran osc_en_r find v(osc_en) at=10u
+meas tran done_r find v(done) at=10u
+
+* first search
+meas tran done_first_us when v(done)=half rise=1
+meas tran done_a find v(done) at=0.95m
+meas tran code1_a find v(code1) at=0.95m
+meas tran code0_a find v(code0) at=0.95m
+meas tran osc_en_a find v(osc_en) at=0.95m
+meas tran fast_max_a max v(clk_fast) from=0.9m to=0.99m
+meas tran slow_max_a max v(clk_slow) from=0.9m to=0.99m
+meas tran en_ss_a find v(en_ss) at=0.95m
+meas tran en_tt_a find v(en_tt) at=0.95m
+meas tran en_ff_a find v(en_ff) at=0.95m
+meas tran sel_ss_a find v(sel_ss) at=0.95m
+meas tran sel_tt_a find v(sel_tt) at=0.95m
+meas tran sel_ff_a find v(sel_ff) at=0.95m
+
+* restart
+meas tran done_pulse find v(done) at=1.005m
+meas tran en_ss_b find v(en_ss) at=1.2m
+meas tran en_tt_b find v(en_tt) at=1.2m
+meas tran en_ff_b find v(en_ff) at=1.2m
+meas tran done_second_us when v(done)=half rise=2
+
+* second search
+meas tran done_b find v(done) at=1.95m
+meas tran code1_b find v(code1) at=1.95m
+meas tran code0_b find v(code0) at=1.95m
+meas tran osc_en_b find v(osc_en) at=1.95m
+meas tran fast_max_b max v(clk_fast) from=1.9m to=2m
+
+let enables_reset = 4 * (en_ss_r gt half) + 2 * (en_tt_r gt half) + (en_ff_r gt half)
+let selects_reset = 4 * (sel_ss_r gt half) + 2 * (sel_tt_r gt half) + (sel_ff_r gt half)
+let osc_on_reset = osc_en_r gt half
+let done_reset = done_r gt half
+let done_flag = done_a gt half
+let code_value = 2 * (code1_a gt half) + (code0_a gt half)
+let osc_off = osc_en_a lt half
+let clocks_stopped = (fast_max_a lt 0.1 * half) and (slow_max_a lt 0.1 * half)
+let enables = 4 * (en_ss_a gt half) + 2 * (en_tt_a gt half) + (en_ff_a gt half)
+let selects = 4 * (sel_ss_a gt half) + 2 * (sel_tt_a gt half) + (sel_ff_a gt half)
+let done_cleared = done_pulse lt half
+let enables_restart = 4 * (en_ss_b gt half) + 2 * (en_tt_b gt half) + (en_ff_b gt half)
+let done_restart = done_b gt half
+let code_restart = 2 * (code1_b gt half) + (code0_b gt half)
+let osc_off_restart = osc_en_b lt half
+let clocks_stopped_restart = fast_max_b lt 0.1 * half
+
+echo "enables_reset = $&enables_reset"
+echo "selects_reset = $&selects_reset"
+echo "osc_on_reset = $&osc_on_reset"
+echo "done_reset = $&done_reset"
+echo "done = $&done_flag"
+echo "code = $&code_value"
+echo "osc_off = $&osc_off"
+echo "clocks_stopped = $&clocks_stopped"
+echo "enables = $&enables"
+echo "selects = $&selects"
+let first_us = done_first_us * 1e6
+echo "done_first_us = $&first_us"
+echo "done_cleared = $&done_cleared"
+echo "enables_restart = $&enables_restart"
+echo "done_restart = $&done_restart"
+echo "code_restart = $&code_restart"
+echo "osc_off_restart = $&osc_off_restart"
+echo "clocks_stopped_restart = $&clocks_stopped_restart"
+let second_us = done_second_us * 1e6
+echo "done_second_us = $&second_us"
+.endc
+
+.end
