@@ -22,7 +22,7 @@ xclk_slow clk_slow vdd 0 clock_load
 
 .control
 save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
-tran 1n 2.2m 0 2u
+tran 1n 1.2m 0 2u
 write sensor.raw v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
 .endc
 .end

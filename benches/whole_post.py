@@ -18,10 +18,16 @@ from cornerref import (
     worst,
 )
 
-OSC_ON, OSC_OFF = 100e-6, 1.6e-3
+OSC_ON, OSC_OFF = 50e-6, 1.05e-3
 CLAMP_DELAY = 20e-6
 # window name, switch time, end of window
-WINDOWS = [("ss", 2.0e-3, 6.0e-3), ("tt", 6.0e-3, 10.0e-3), ("ff", 10.0e-3, 14.0e-3), ("merged", 14.0e-3, 18.0e-3)]
+WINDOWS = [
+    ("ss", 1.6e-3, 4.0e-3),
+    ("tt", 4.0e-3, 7.0e-3),
+    ("ff", 7.0e-3, 10.0e-3),
+    ("merged", 10.0e-3, 13.0e-3),
+    ("alone", 13.0e-3, 16.0e-3),
+]
 SETTLED_BEFORE_END = 1.0e-3
 MIN_CYCLES = 20
 MAX_EDGE = 1.5e-9

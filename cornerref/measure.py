@@ -101,17 +101,24 @@ def count_rising(time, value, level, start, stop):
 
 
 def edge_times(time, value, low, high, direction):
-    """10-to-90%-style transition times between the levels low and high, for every full edge."""
+    """Transition times between the levels low and high for every edge in the given direction.
+    A runt, which turns back before it reaches the far level, counts as an infinite edge."""
     if direction > 0:
-        first, second = crossings(time, value, low, +1), crossings(time, value, high, +1)
+        starts, ends, turns = crossings(time, value, low, +1), crossings(time, value, high, +1), crossings(time, value, low, -1)
     else:
-        first, second = crossings(time, value, high, -1), crossings(time, value, low, -1)
+        starts, ends, turns = crossings(time, value, high, -1), crossings(time, value, low, -1), crossings(time, value, high, +1)
     durations = []
-    for begin in first:
-        later = second[second >= begin]
+    for begin in starts:
+        later = ends[ends > begin]
+        back = turns[turns > begin]
         if len(later) == 0:
+            if len(back):
+                durations.append(math.inf)
             break
-        durations.append(later[0] - begin)
+        if len(back) and back[0] < later[0]:
+            durations.append(math.inf)
+        else:
+            durations.append(later[0] - begin)
     return np.asarray(durations)
 
 

@@ -148,3 +148,13 @@ def test_count_window_on_known_clocks():
     count, opens, closes = count_window(time, slow, fast, 0.5, 0.0)
     assert closes - opens == pytest.approx(16 * 50e-6, rel=1e-4)
     assert count == 16 * 25
+
+
+def test_a_runt_is_an_infinite_edge():
+    time = np.linspace(0, 4e-6, 40001)
+    # a full pulse, then a runt that stops at half swing
+    value = np.interp(time, [0, 1e-6, 1.001e-6, 2e-6, 2.001e-6, 3e-6, 3.001e-6, 4e-6], [0, 0, 1, 1, 0, 0, 0.5, 0])
+    rising = edge_times(time, value, 0.1, 0.9, +1)
+    assert len(rising) == 2
+    assert rising[0] == pytest.approx(0.8e-9, rel=1e-2)
+    assert rising[1] == math.inf
