@@ -9,8 +9,15 @@ xoff vdd 0 osc_en clk_fast clk_slow sensor_off
 xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 
+* one operating point a supply: a dc sweep carried a false solution from one step to the next
 .control
-dc vsource 1.0 1.8 0.05
-write line.raw v(vref) v(source)
+set appendwrite
+set wr_singlescale
+foreach point 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75 1.8
+  alter vsource dc=$point
+  op
+  let supply = $point
+  wrdata line.txt supply v(vref)
+end
 .endc
 .end

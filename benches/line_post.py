@@ -4,13 +4,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from cornerref import box_line_pct_per_v, corner, emit, read_raw, require_transistors, run_folder
+from cornerref import box_line_pct_per_v, corner, emit, read_points, require_transistors, run_folder
 
 folder = run_folder()
 corner()
 require_transistors(folder, ["ref_core", "sensor"])
-traces = read_raw(folder / "line.raw", ["v(vref)"])
-supply, vref = traces["axis"], traces["v(vref)"]
+supply, vref = read_points(folder / "line.txt", 17)
 if supply.min() > 1.0 + 1e-9 or supply.max() < 1.8 - 1e-9:
     raise SystemExit(f"line sweep covers {supply.min()} to {supply.max()} V, not 1.0 to 1.8 V")
 

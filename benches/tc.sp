@@ -9,8 +9,15 @@ xoff vdd 0 osc_en clk_fast clk_slow sensor_off
 xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 
+* one operating point a temperature: a dc sweep carried a false solution from one step to the next
 .control
-dc temp 0 70 5
-write tc.raw v(vref)
+set appendwrite
+set wr_singlescale
+foreach point 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
+  option temp=$point
+  op
+  let temperature = $point
+  wrdata tc.txt temperature v(vref)
+end
 .endc
 .end

@@ -9,11 +9,12 @@ xfeed source vdd supply_feed
 vosc_en osc_en_in 0 pwl(0 0 50u 0 50.001u {vdd} 1.05m {vdd} 1.050001m 0)
 
 * every replica stays enabled, so each out node holds its own level, and each switch
-* closes 10 us before the previous one opens; at 13 ms the tt replica is left alone
+* closes 10 us before the previous one opens; the merge adds the nearest level first, and at
+* 13 ms the tt replica is left alone
 ven_ss en_ss_in 0 pwl(0 {vdd} 13.02m {vdd} 13.020001m 0)
 ven_tt en_tt_in 0 {vdd}
 ven_ff en_ff_in 0 pwl(0 {vdd} 13.02m {vdd} 13.020001m 0)
-vsel_ss sel_ss_in 0 pwl(0 {vdd} 4.01m {vdd} 4.010001m 0 10m 0 10.000001m {vdd} 13m {vdd} 13.000001m 0)
+vsel_ss sel_ss_in 0 pwl(0 {vdd} 4.01m {vdd} 4.010001m 0 10.5m 0 10.500001m {vdd} 13m {vdd} 13.000001m 0)
 vsel_tt sel_tt_in 0 pwl(0 {vdd} 1.6m {vdd} 1.600001m 0 4m 0 4.000001m {vdd} 7.01m {vdd} 7.010001m 0 10m 0 10.000001m {vdd})
 vsel_ff sel_ff_in 0 pwl(0 {vdd} 1.6m {vdd} 1.600001m 0 7m 0 7.000001m {vdd} 13m {vdd} 13.000001m 0)
 xd_osc_en osc_en_in osc_en vdd 0 pin_driver

@@ -52,10 +52,9 @@ for name, start, end in WINDOWS:
     emit(f"vref_{name}_mv", final * 1e3)
     emit(f"settle_{name}_ms", min(settle, end - start) * 1e3)
     emit(f"excursion_{name}_mv", excursion * 1e3)
-    if abs(final - previous) > 2e-3:
+    # the merge closes two switches in turn, so only single steps give a time constant
+    if name in ("ss", "tt", "ff"):
         emit(f"tau_{name}_ms", fit_tau(time[inside], vref[inside], start, final) * 1e3)
-    else:
-        print(f"note: step into {name} is {abs(final - previous) * 1e3:.2f} mV, too small to fit a time constant")
     checks[f"settle_{name}"] = settle <= (end - start) - SETTLED_BEFORE_END
     checks[f"band_{name}"] = excursion <= MAX_EXCURSION
     previous = final

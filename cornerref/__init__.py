@@ -1,4 +1,4 @@
-from .rawfile import RawError, read_raw
+from .rawfile import RawError, read_points, read_raw
 from .measure import (
     box_line_pct_per_v,
     box_tc_ppm,
@@ -18,6 +18,7 @@ from .bench import BenchError, corner, require_transistors, run_folder
 __all__ = [
     "RawError",
     "read_raw",
+    "read_points",
     "box_line_pct_per_v",
     "box_tc_ppm",
     "count_rising",

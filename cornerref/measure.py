@@ -22,26 +22,24 @@ def worst(values, sense):
     raise ValueError(f"unknown sense {sense!r}")
 
 
+def _box(axis, value, nominal):
+    axis = np.asarray(axis, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(axis, value)
+    span = axis.max() - axis.min()
+    if span <= 0 or nominal <= 0 or len(value) != len(axis):
+        raise ValueError("box method needs a span and a positive nominal")
+    return (value.max() - value.min()) / (nominal * span)
+
+
 def box_tc_ppm(temperature, value, nominal):
     """Box-method temperature coefficient: (max - min) / (nominal x temperature span), in ppm/C."""
-    temperature = np.asarray(temperature, dtype=float)
-    value = np.asarray(value, dtype=float)
-    _finite(temperature, value)
-    span = temperature.max() - temperature.min()
-    if span <= 0 or nominal <= 0 or len(value) != len(temperature):
-        raise ValueError("box method needs a temperature span and a positive nominal")
-    return float((value.max() - value.min()) / (nominal * span) * 1e6)
+    return float(_box(temperature, value, nominal) * 1e6)
 
 
 def box_line_pct_per_v(supply, value, nominal):
     """Box-method line sensitivity: (max - min) / (nominal x supply span), in %/V."""
-    supply = np.asarray(supply, dtype=float)
-    value = np.asarray(value, dtype=float)
-    _finite(supply, value)
-    span = supply.max() - supply.min()
-    if span <= 0 or nominal <= 0 or len(value) != len(supply):
-        raise ValueError("box method needs a supply span and a positive nominal")
-    return float((value.max() - value.min()) / (nominal * span) * 100)
+    return float(_box(supply, value, nominal) * 100)
 
 
 def window_mean(time, value, start, stop):

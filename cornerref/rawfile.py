@@ -35,3 +35,17 @@ def read_raw(path, names):
     if axis_name.lower() == "time" and np.any(np.diff(traces["axis"]) < 0):
         raise RawError(f"{path}: time axis runs backwards")
     return traces
+
+
+def read_points(path, expected):
+    """Rows of an ngspice wrdata file of operating points, as (axis, value) arrays.
+    wrdata writes the plot's scale first, then each vector's value."""
+    if not os.path.isfile(path):
+        raise RawError(f"{path}: no such data file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RawError(f"{path}: unreadable data file ({error})") from error
+    if table.shape != (expected, 3) or not np.all(np.isfinite(table)):
+        raise RawError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected {expected} of 3")
+    return table[:, 1], table[:, 2]

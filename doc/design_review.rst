@@ -26,12 +26,12 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - Ripple at any corner: the lvt's drain overlap couples a 100 mV supply step into vref by several mV.
      - fatal
      - Rail filter of res_xhigh_po and a MIM capacitor (RC 18 us) feeding the replicas from vddf, a stacked lvt between vddf and the pair, and capacitance from vdd to vref under 1% of the vref node.
-     - Ripple bench, which prints vddf_ripple_mv and vddf_rejection_db beside ripple_mv. Met at tt.
+     - Ripple bench, which prints vddf_ripple_mv and vddf_rejection_db beside ripple_mv. Met at every corner: 0.82 mV worst (tt), vddf 34 to 39 dB below vdd.
    * - 4
      - TC at any corner: the pair's zero-TC point is not at the 150 mV of stacked designs, and pulling VREF with the W ratio alone costs about 400 ppm/C.
      - serious
      - Sweep of the bare pair over W ratio and both lengths at three corners (``make pair-sweep``, doc/pair_sweep.rst), a common target of 90 mV, and each replica sized with both knobs.
-     - tc bench at every corner. Met at tt; the ss and ff figures are printed by ``signoff run`` and closed with the corners.
+     - tc bench at every corner. Met on the schematic: 67, 153 and 51 ppm/C at tt, ss and ff.
    * - 5
      - After done the ring outputs float, so kit-cell inputs sit at mid-rail and draw tens of nA.
      - serious
@@ -41,17 +41,17 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - COUNT right after power-up while vb still moves; the two flavours' slope factors differ, so the count ratio moves about 6% per 10 mV of vb.
      - serious
      - osc_bias on from power-up, with a nanoamp boost while osc_en is high, and only the rings gated.
-     - sensor bench from the supply ramp, which prints vb at the start and end of the count window against its settled value.
+     - sensor bench from the supply ramp (rows sensor_select and sensor_count), which prints vb at the start of the count window against its settled value: -2.1 mV at tt, -9.3 mV at ss and +1.8 mV at ff at 27 C. The 3 mV goal is missed at ss (vb is slow to start at 1.0 V).
    * - 7
      - 1.8 V, 0 C: a starved ring is slowest at high supply and cold, and the sequence is longer than 18 slow cycles, so calibration can overrun 1.5 ms.
      - serious
      - The slow ring is sized for 1.5 ms at 1.8 V and 0 C at every corner. The RTL takes 23 slow edges from the release of rst_n to done (two synchroniser edges, one to leave RESET, two in WARM, sixteen counted and two in SELECT), so the slow ring must run at 15.3 kHz or more there.
-     - sensor bench prints count_end_ms and the startup bench done_ms. Designed; closed with the corners.
+     - sensor bench prints count_end_ms and the startup bench done_ms (1.40 ms at ss, 1.0 V, 0 C). The 1.8 V, 0 C crossing has not been run with the present bias.
    * - 8
      - ss, 1.0 V, 0 C: starved inverters give edges of microseconds, against the kit cells' 1.5 ns limit, so the logic may double-clock.
      - serious
      - Schmitt restoring stage and a kit buffer on each ring output.
-     - whole bench measures every 10 to 90% edge into a kit-cell load and counts a runt as a failed edge. Met at tt.
+     - whole bench measures every 10 to 90% edge into a kit-cell load and counts a runt as a failed edge. Met at tt (0.46 ns worst) and ff; the fast clock's edges fail at ss, 1.0 V, 0 C (row function in signoff/pending).
    * - 9
      - vref loaded by pfet gates couples vref to vdd through their bodies and overlaps.
      - moderate
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ff, 70 C: junction leakage of the lvt's drain and of the off switches is a few percent of the replica current.
      - moderate
      - Every MOS carries ad, as, pd and ps. The tgate's pfet well is tied to its vref side, which removed about 1.1 pA a device of well leakage into vref (doc/notes_tgate_well_leakage.rst).
-     - tc bench at ff with junction areas set, run by ``signoff run``; closed with the corners.
+     - tc bench at ff with junction areas set: 51 ppm/C, met.
    * - 11
      - ff, 1.8 V, 70 C: the starving current rises tens of times from ss cold to ff hot, so the peak current during calibration can break 2 uA, and the logic's own switching was not counted.
      - moderate
      - osc_bias bounds the fast ring's top frequency. peak_ua is the transistors' largest 1 us average.
-     - startup bench prints peak_ua. The Liberty estimate of the logic's switching is not added yet (pending key peak_logic_estimate).
+     - startup bench prints peak_ua: 14.1 uA at ff, 27 C against the 2 uA stretch limit, from crossbar current in the ring's restoring inverters (doc/notes_clock_edges.rst). The Liberty estimate of the logic's switching is not added yet (pending key peak_logic_estimate).
    * - 12
      - ss, 1.0 V, 0 C: the kit cells of the search run at 1.0 V, far below any Liberty corner, while the fast ring does not slow with them. The counter can miss fast cycles.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - A picoamp bias cannot settle vb before the search starts, and the sensor bench started with vb already settled.
      - serious
      - osc_bias runs at nanoamps while osc_en is high and drops to picoamps afterwards. The sensor bench starts from the supply ramp.
-     - sensor bench, vb_error_mv.
+     - sensor bench, vb_error_mv (see finding 6), and the startup bench, which completes at every corner and temperature from the ramp.
    * - 14
      - The ripple bench drove the switch control pins from steady sources, which hides the coupling from the rippled vdd through the selected switch's gate.
      - moderate

@@ -61,3 +61,27 @@ def test_garbled_header_fails(raw, tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RawError):
         read_raw(tmp_path / "absent.raw", ["v(out)"])
+
+
+def test_points_file_reads_its_columns(tmp_path):
+    from cornerref import read_points
+
+    path = tmp_path / "points.txt"
+    path.write_text(" 1.2 0.0 0.0891\n 1.2 5.0 0.0893\n")
+    axis, value = read_points(path, 2)
+    assert list(axis) == [0.0, 5.0]
+    assert list(value) == [0.0891, 0.0893]
+
+
+def test_points_file_short_or_garbled_fails(tmp_path):
+    from cornerref import read_points
+
+    path = tmp_path / "points.txt"
+    path.write_text(" 1.2 0.0 0.0891\n")
+    with pytest.raises(RawError):
+        read_points(path, 2)
+    path.write_text(" 1.2 0.0 0.0891\n 1.2 five 0.0893\n")
+    with pytest.raises(RawError):
+        read_points(path, 2)
+    with pytest.raises(RawError):
+        read_points(tmp_path / "absent.txt", 2)

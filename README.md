@@ -19,7 +19,30 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-RESULTS_TABLE
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run A come from `signoff run signoff/cumcornerref.toml` on the sources of this commit except the tc and line benches, which that run took as dc sweeps, and rows marked run B from `signoff sim signoff/cumcornerref.toml tc` and `line` with per-point operating points (doc/notes_dc_sweep.rst). The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C); signoff/pending lists everything not met.
+
+| Row | Figure (worst) | Limit | Status | Run |
+|---|---|---|---|---|
+| VREF after selection, 1.2 V, 27 C | 89.58 (tt), 89.90 (ss), 89.96 (ff) mV | | printed | A |
+| Spread after selection | 0.38 mV | at most 10 mV | met | A |
+| Spread of the tt-sized replica (before selection) | 18.7 mV | | printed | A |
+| TC, box method, 0 to 70 C | 153 ppm/C (ss); 67 (tt), 51 (ff) | at most 250 ppm/C | met | B |
+| Line sensitivity, 1.0 to 1.8 V, 27 C | 0.92 %/V (ff); 0.90 (tt), 0.88 (ss) | at most 1 %/V | met | B |
+| Ripple, 100 mV 1 MHz on 1.2 V | 0.82 mV (tt); vddf 36.6 dB below vdd | at most 2 mV | met | A |
+| Supply current after calibration, tt | 0.71 nA (0.41 transistors, 0.30 logic leakage) | at most 20 nA | met | A |
+| Whole circuit on pins, tt (function_typ) | works = 1 | 1 | met | A |
+| Whole circuit on pins, every corner | works = 0 at ss and ff | 1 | not met | A |
+| Search selects the corner's replica, 27 C | 1 at tt, ss and ff | 1 | met | A |
+| Search completes, 0 and 70 C | done = 1 everywhere | 1 | met | A |
+| Code latched | tt: 2, 1, 0 at 0, 27, 70 C | | printed | A |
+| VREF settles within 1% | 5.88 ms (ss, 0 C); 1.49 ms at tt, 27 C | at most 5 ms | not met | A |
+| Peak current in calibration (stretch) | 14.1 uA (ff, 27 C); 2.56 uA at tt | at most 2 uA | not met | A |
+| Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | A |
+| Logic bench failures, reset unknowns | 0, 0 | 0 | met | A |
+| Model against transistors | not built | at most 1.5 mV | open | |
+| Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
+
+At tt the whole bench gives replica time constants of 0.36, 0.32 and 0.31 ms after the steps into the ss-, tt- and ff-sized replicas, clock edges of 0.39 ns (fast) and 0.46 ns (slow) into kit-cell loads, and rings of 512 and 29 kHz. The startup bench at tt, 27 C completes in 0.81 ms with code 1. The sensor counts at 27 C, which set the thresholds of rtl/thresholds.svh, are 163 (ss, 1.0 V), 270 (tt, 1.2 V) and 376 (ff, 1.8 V).
 
 ## Use
 
