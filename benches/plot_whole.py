@@ -10,10 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cornerref import read_raw
 
-runs = sorted((ROOT / "build/signoff/cumcornerref.sim.whole/spec/whole").glob("tt_*/whole.raw"))
-if not runs:
+runs = sorted((ROOT / "build/signoff/cumcornerref.sim.whole/spec/whole").glob("tt*/whole.raw"))
+if len(sys.argv) > 2:
+    raw = Path(sys.argv[2])
+elif runs:
+    raw = runs[0]
+else:
     raise SystemExit("no whole-bench run at tt; run `make` first")
-raw = runs[0]
 traces = read_raw(raw, ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(osc_en)"])
 time = traces["axis"] * 1e3
 
@@ -22,12 +25,12 @@ top.plot(time, traces["v(vref)"] * 1e3)
 top.set_ylabel("vref (mV)")
 top.set_xlabel("time (ms)")
 top.set_title("whole bench at tt, 1.2 V, 27 C (schematic)")
-for name, start in (("ss", 2), ("tt", 6), ("ff", 10), ("merged", 14)):
+for name, start in (("ss", 1.6), ("tt", 4), ("ff", 7), ("merged", 10), ("alone", 13)):
     top.axvline(start, color="grey", linewidth=0.5)
     top.text(start + 0.1, top.get_ylim()[1], name, va="top", fontsize=8)
 
 # the first 50 us of ring activity
-early = (time > 0.095) & (time < 0.16)
+early = (time > 0.045) & (time < 0.25)
 middle.plot(time[early], traces["v(clk_fast)"][early], label="clk_fast")
 middle.plot(time[early], traces["v(osc_en)"][early], label="osc_en", linestyle="--")
 middle.set_ylabel("V")

@@ -42,7 +42,7 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
-At tt the whole bench gives replica time constants of 0.36, 0.32 and 0.31 ms after the steps into the ss-, tt- and ff-sized replicas, clock edges of 0.39 ns (fast) and 0.46 ns (slow) into kit-cell loads, and rings of 512 and 29 kHz. The startup bench at tt, 27 C completes in 0.81 ms with code 1. The sensor counts at 27 C, which set the thresholds of rtl/thresholds.svh, are 163 (ss, 1.0 V), 270 (tt, 1.2 V) and 376 (ff, 1.8 V).
+At tt the whole bench gives replica time constants of 0.36, 0.32 and 0.31 ms after the steps into the ss-, tt- and ff-sized replicas, clock edges of 0.39 ns (fast) and 0.46 ns (slow) into kit-cell loads, and rings of 512 and 29 kHz. The startup bench at tt, 27 C completes in 0.81 ms with code 1. doc/whole_tt.png shows vref through the pin-chosen steps and the first 200 us of both clocks from run A. The sensor counts at 27 C, which set the thresholds of rtl/thresholds.svh, are 163 (ss, 1.0 V), 270 (tt, 1.2 V) and 376 (ff, 1.8 V).
 
 ## Use
 
