@@ -29,7 +29,7 @@ for name, start in (("ss", 1.6), ("tt", 4), ("ff", 7), ("merged", 10), ("alone",
     top.axvline(start, color="grey", linewidth=0.5)
     top.text(start + 0.1, top.get_ylim()[1], name, va="top", fontsize=8)
 
-# the first 50 us of ring activity
+# the first 200 us of ring activity
 early = (time > 0.045) & (time < 0.25)
 middle.plot(time[early], traces["v(clk_fast)"][early], label="clk_fast")
 middle.plot(time[early], traces["v(osc_en)"][early], label="osc_en", linestyle="--")
