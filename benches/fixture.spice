@@ -5,11 +5,47 @@
 xgate vss vref vss vss sky130_fd_pr__nfet_01v8 W=14 L=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 .ends
 
-* a clock pin drives a flop and two gates of the search
-.subckt clock_load clk vdd vss
-xflop clk vss vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
-xinv1 clk vss vss vdd vdd y1 sky130_fd_sc_hd__inv_1
-xinv2 clk vss vss vdd vdd y2 sky130_fd_sc_hd__inv_1
+* clk_fast drives the synthesised search's 12 dfrtp_1 clock pins; one flop toggles
+* as a divider, so a bench can count one toggle an edge
+.subckt clock_load_fast clk div vdd vss
+xdiv clk div_b vdd vss vss vdd vdd div sky130_fd_sc_hd__dfrtp_1
+xdiv_inv div vss vss vdd vdd div_b sky130_fd_sc_hd__inv_1
+xflop1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xflop2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+xflop3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+xflop4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+xflop5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
+xflop6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
+xflop7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
+xflop8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
+xflop9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
+xflop10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
+xflop11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
+.ends
+
+* clk_slow drives 12 dfrtp_1 and 8 dfstp_1 clock pins, with the same divider
+.subckt clock_load_slow clk div vdd vss
+xdiv clk div_b vdd vss vss vdd vdd div sky130_fd_sc_hd__dfrtp_1
+xdiv_inv div vss vss vdd vdd div_b sky130_fd_sc_hd__inv_1
+xflop1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xflop2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+xflop3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+xflop4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+xflop5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
+xflop6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
+xflop7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
+xflop8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
+xflop9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
+xflop10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
+xflop11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
+xset1 clk vdd vdd vss vss vdd vdd s1 sky130_fd_sc_hd__dfstp_1
+xset2 clk vdd vdd vss vss vdd vdd s2 sky130_fd_sc_hd__dfstp_1
+xset3 clk vdd vdd vss vss vdd vdd s3 sky130_fd_sc_hd__dfstp_1
+xset4 clk vdd vdd vss vss vdd vdd s4 sky130_fd_sc_hd__dfstp_1
+xset5 clk vdd vdd vss vss vdd vdd s5 sky130_fd_sc_hd__dfstp_1
+xset6 clk vdd vdd vss vss vdd vdd s6 sky130_fd_sc_hd__dfstp_1
+xset7 clk vdd vdd vss vss vdd vdd s7 sky130_fd_sc_hd__dfstp_1
+xset8 clk vdd vdd vss vss vdd vdd s8 sky130_fd_sc_hd__dfstp_1
 .ends
 
 * control pins come from kit cells on the ip's own vdd
@@ -48,8 +84,8 @@ xsel_ff vss sel_ff vdd vss pin_driver
 * sensor held off
 .subckt sensor_off vdd vss osc_en clk_fast clk_slow
 xosc_en vss osc_en vdd vss pin_driver
-xclk_fast clk_fast vdd vss clock_load
-xclk_slow clk_slow vdd vss clock_load
+xclk_fast clk_fast div_fast vdd vss clock_load_fast
+xclk_slow clk_slow div_slow vdd vss clock_load_slow
 .ends
 
 * calibration search through d_cosim; the deck defines the models calibration, to_logic and to_analog

@@ -49,8 +49,8 @@ vmeter vdd vdd_ip 0
 {chr(10).join(f"xd_{pin} {pin}_in {pin} vdd 0 pin_driver" for pin in pins)}
 xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
-xclk_fast clk_fast vdd 0 clock_load
-xclk_slow clk_slow vdd 0 clock_load
+xclk_fast clk_fast div_fast vdd 0 clock_load_fast
+xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
 .control
 set num_threads=1

@@ -27,8 +27,8 @@ xd_sel_ff sel_ff_in sel_ff vdd 0 pin_driver
 
 xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
-xclk_fast clk_fast vdd 0 clock_load
-xclk_slow clk_slow vdd 0 clock_load
+xclk_fast clk_fast div_fast vdd 0 clock_load_fast
+xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en)
