@@ -75,12 +75,44 @@ for clock in ("clk_fast", "clk_slow"):
     if traces[f"v({clock})"][tail].max() > 0.1 * vdd:
         raise SystemExit(f"{clock} is not held low after the sensor is disabled")
 
+# the logic's leakage from the typical Liberty, as the row defines it
 leakage = subprocess.run([sys.executable, str(ROOT / "flow" / "leakage.py")], cwd=ROOT, capture_output=True, text=True)
 match = re.search(r"^logic_leak_na\s*=\s*([0-9.eE+-]+)", leakage.stdout, re.M)
 if leakage.returncode != 0 or match is None:
     raise SystemExit("the logic's leakage figure could not be made:\n" + leakage.stdout + leakage.stderr)
 logic = float(match.group(1)) * 1e-9
 
+# the synthesised cells as transistors at this corner, rst_n high and both clocks held low
+cells = folder / "calibration_cells.spice"
+typed = subprocess.run([sys.executable, str(ROOT / "flow" / "logic_spice.py"), str(cells)], cwd=ROOT, capture_output=True, text=True)
+if typed.returncode != 0:
+    raise SystemExit("the synthesised netlist could not be typed out:\n" + typed.stdout + typed.stderr)
+logic_deck = f"""idle logic: synthesised search as kit cells
+.include {os.environ['SIGNOFF_HEADER']}
+.include {cells}
+.temp {setting['temp']}
+
+vlogic vdd 0 {vdd}
+xlogic vdd 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code_1 code_0 done vdd 0 calibration_cells
+
+.control
+set num_threads=1
+save i(vlogic)
+tran 10n 40u 0 100n
+write idle_logic.raw i(vlogic)
+.endc
+.end
+"""
+(folder / "idle_logic.sp").write_text(logic_deck)
+run = subprocess.run(["ngspice", "-b", "idle_logic.sp"], cwd=folder, capture_output=True, text=True)
+(folder / "idle_logic.ngspice.log").write_text(run.stdout + run.stderr)
+if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+    raise SystemExit(f"ngspice failed on the logic deck, see {folder / 'idle_logic.ngspice.log'}")
+logic_traces = read_raw(folder / "idle_logic.raw", ["i(vlogic)"])
+logic_cells = -window_mean(logic_traces["axis"], logic_traces["i(vlogic)"], 20e-6, 40e-6)
+
 emit("idd_analog_na", analog * 1e9)
 emit("idd_logic_na", logic * 1e9)
 emit("idd_na", (analog + logic) * 1e9)
+emit("idd_logic_cells_na", logic_cells * 1e9)
+emit("idd_corner_na", (analog + logic_cells) * 1e9)

@@ -21,13 +21,16 @@ def finished(text):
     return bool(lines) and lines[-1] in ("BENCH PASS", "BENCH FAIL")
 
 
-# self-checking bench in verilator
+# self-checking bench in verilator; a log left by an earlier run is removed first
+log = ROOT / "build/logic/bench/run.log"
+log.unlink(missing_ok=True)
 verilator = subprocess.run(["make", "-s", "-f", "rtl/cosim.mk", "logic_bench"], cwd=ROOT, capture_output=True, text=True)
-log = (ROOT / "build/logic/bench/run.log")
 text = log.read_text() if log.is_file() else ""
 if not finished(text):
     raise SystemExit("the verilator bench did not finish:\n" + verilator.stdout + verilator.stderr)
 failures = figure("failures", text)
+if verilator.returncode != 0 and failures == 0:
+    raise SystemExit(f"make logic_bench exited {verilator.returncode} with no failed check:\n" + verilator.stdout + verilator.stderr)
 
 # reset test in icarus
 if shutil.which("iverilog") is None:

@@ -1,5 +1,5 @@
 * bare lvt over svt pair, corner {corner}
-.include /tmp/corners/{corner}.spice
+.include {corner_file}
 .param vdrain={vdrain}
 
 vdrain d 0 {{vdrain}}

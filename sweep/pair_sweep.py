@@ -6,6 +6,7 @@ Run from the repository root: python3 sweep/pair_sweep.py
 
 import itertools
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,6 +83,31 @@ def geometry():
     return pairs
 
 
+def write_corner(corner):
+    """Model file of one process corner from the kit's combined libraries."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not kit.is_dir():
+        sys.exit(f"kit models not found: {kit}")
+    params = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+              "process_mc_factor=1", "mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{corner}.spice",
+             "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice"]
+    files += [f"continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+              "rescap/res_typical__cap_typical.spice",
+              "rescap/res_typical__cap_typical__lin.spice"]
+    missing = [name for name in files if not (kit / name).is_file()]
+    if missing:
+        sys.exit(f"kit model files missing: {', '.join(missing)}")
+    path = OUTDIR / "corners" / f"{corner}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f".param {p}\n" for p in params)
+                    + "".join(f".include {kit / name}\n" for name in files))
+    return path
+
+
 def write_deck(corner, pairs, name=None, stacked=False):
     lines = []
     for k, (lvt_length, svt_length, _, lvt_width, svt_width) in enumerate(pairs):
@@ -103,7 +129,7 @@ def write_deck(corner, pairs, name=None, stacked=False):
     dc_vectors = " ".join(f"v(o{k}) i(vsense{k})" for k in range(len(pairs)))
     ac_vectors = " ".join(f"v(o{k})" for k in range(len(pairs)))
     text = TEMPLATE.read_text().format(
-        corner=corner, vdrain=VDRAIN, pairs="\n".join(lines),
+        corner=corner, corner_file=write_corner(corner), vdrain=VDRAIN, pairs="\n".join(lines),
         outdir=OUTDIR, name=name or corner, dcvectors=dc_vectors,
         acvectors=ac_vectors)
     deck = OUTDIR / f"{name or corner}.cir"
