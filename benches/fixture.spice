@@ -5,47 +5,31 @@
 xgate vss vref vss vss sky130_fd_pr__nfet_01v8 W=14 L=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 .ends
 
-* clk_fast drives the synthesised search's 12 dfrtp_1 clock pins; one flop toggles
-* as a divider, so a bench can count one toggle an edge
+* clock pins of kit flops as the clock net sees them: the first two clock inverters
+* of dfrtp_1 and dfstp_1 (the same devices in both), drawn from the kit's netlist. The
+* rest of a flop does not load the clock net. The pins' nodes move together, so
+* count pins are one stage of count fingers; 32 whole flops made every ring bench
+* five times slower.
+.subckt clock_pins clk vdd vss count=1
+xn1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w={0.42*count} l=0.15 nf={count}
+xp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w={0.64*count} l=0.15 nf={count}
+xn2 clk_d clk_b vss vss sky130_fd_pr__nfet_01v8 w={0.42*count} l=0.15 nf={count}
+xp2 clk_d clk_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={0.64*count} l=0.15 nf={count}
+.ends
+
+* clk_fast drives the synthesised search's 12 dfrtp_1 clock pins. One is a whole
+* kit flop wired as a divider, so a bench can count one toggle an edge.
 .subckt clock_load_fast clk div vdd vss
 xdiv clk div_b vdd vss vss vdd vdd div sky130_fd_sc_hd__dfrtp_1
 xdiv_inv div vss vss vdd vdd div_b sky130_fd_sc_hd__inv_1
-xflop1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xflop2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xflop3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xflop4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
-xflop5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
-xflop6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
-xflop7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
-xflop8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
-xflop9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
-xflop10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
-xflop11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
+xpins clk vdd vss clock_pins count=11
 .ends
 
 * clk_slow drives 12 dfrtp_1 and 8 dfstp_1 clock pins, with the same divider
 .subckt clock_load_slow clk div vdd vss
 xdiv clk div_b vdd vss vss vdd vdd div sky130_fd_sc_hd__dfrtp_1
 xdiv_inv div vss vss vdd vdd div_b sky130_fd_sc_hd__inv_1
-xflop1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xflop2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xflop3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xflop4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
-xflop5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
-xflop6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
-xflop7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
-xflop8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
-xflop9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
-xflop10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
-xflop11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
-xset1 clk vdd vdd vss vss vdd vdd s1 sky130_fd_sc_hd__dfstp_1
-xset2 clk vdd vdd vss vss vdd vdd s2 sky130_fd_sc_hd__dfstp_1
-xset3 clk vdd vdd vss vss vdd vdd s3 sky130_fd_sc_hd__dfstp_1
-xset4 clk vdd vdd vss vss vdd vdd s4 sky130_fd_sc_hd__dfstp_1
-xset5 clk vdd vdd vss vss vdd vdd s5 sky130_fd_sc_hd__dfstp_1
-xset6 clk vdd vdd vss vss vdd vdd s6 sky130_fd_sc_hd__dfstp_1
-xset7 clk vdd vdd vss vss vdd vdd s7 sky130_fd_sc_hd__dfstp_1
-xset8 clk vdd vdd vss vss vdd vdd s8 sky130_fd_sc_hd__dfstp_1
+xpins clk vdd vss clock_pins count=19
 .ends
 
 * control pins come from kit cells on the ip's own vdd
