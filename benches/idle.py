@@ -27,11 +27,11 @@ def held_until(stop):
     return f"pwl(0 {vdd} {stop} {vdd} {stop + 1e-9} 0)"
 
 
-# all replicas merged while the sensor runs, then the chosen one alone
-sources = [f"vosc_en osc_en_in 0 {pulse(50e-6, 650e-6)}"]
+# all replicas merged while the sensor runs for 100 us, then the chosen one alone
+sources = [f"vosc_en osc_en_in 0 {pulse(50e-6, 150e-6)}"]
 for name in CODE_NAMES:
-    sources.append(f"ven_{name} en_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(750e-6)))
-    sources.append(f"vsel_{name} sel_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(700e-6)))
+    sources.append(f"ven_{name} en_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(250e-6)))
+    sources.append(f"vsel_{name} sel_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(200e-6)))
 
 pins = ["osc_en"] + [f"{kind}_{name}" for name in CODE_NAMES for kind in ("en", "sel")]
 deck = f"""idle: supply current after calibration, code {setting['replica']}
@@ -98,7 +98,7 @@ xlogic vdd 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code_1 code_0 done 
 .control
 set num_threads=1
 save i(vlogic)
-tran 10n 40u 0 100n
+tran 10n 41u 0 100n
 write idle_logic.raw i(vlogic)
 .endc
 .end

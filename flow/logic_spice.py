@@ -61,7 +61,9 @@ def subcircuit(design, library):
                     raise ValueError(f"{cell['type']} pin {pin} is {len(bits)} bits wide")
                 nodes.append(net(bits[0]))
             else:
-                raise ValueError(f"{cell['type']} pin {pin} is not connected")
+                # yosys checked every input connected (check -assert), so this is an
+                # output left unused, such as conb_1's LO
+                nodes.append(f"unused{index}_{pin.lower()}")
         lines.append(f"x{index} {' '.join(nodes)} {cell['type']}")
     lines.append(".ends calibration_cells")
     return "\n".join(lines) + "\n"
