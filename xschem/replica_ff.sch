@@ -12,7 +12,7 @@ C {iopin.sym} -200 -280 0 0 {name=p5 lab=vss}
 T {enable} 0 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -350 0 0 {name=M1
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -23,14 +23,14 @@ nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
-comment="minimum size"}
+comment="long channel: always on, leaks pA at ff 70 c"}
 C {lab_pin.sym} 80 -380 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 40 -350 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 80 -320 0 1 {name=l3 lab=gate}
 C {lab_pin.sym} 80 -350 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -220 0 0 {name=M2
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -41,7 +41,7 @@ nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="minimum size"}
+comment="long channel: always on, leaks pA at ff 70 c"}
 C {lab_pin.sym} 80 -250 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} 40 -220 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 80 -190 0 1 {name=l7 lab=vss}
