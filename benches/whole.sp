@@ -2,21 +2,35 @@ whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor en
 .include benches/fixture.spice
 .include spice/cumcornerref_analog.spice
 
+* the slow ring needs 1.5 ms for 20 cycles at ss, 1.0 V, 0 C
+.param ring_stop = {replica == 0 ? 1.55m : 1.05m}
+
+* each replica window is 30 ms, six of the longest time constant (4.9 ms at ss, 0 C),
+* and the run ends at 151.6 ms
+.param w1 = 1.6m
+.param w2 = 31.6m
+.param w3 = 61.6m
+.param w4 = 91.6m
+.param w5 = 121.6m
+.param overlap = 10u
+.param edge = 1n
+
 vsource source 0 {vdd}
 xfeed source vdd supply_feed
 
-* sensor on from 50 us to 1.05 ms
-vosc_en osc_en_in 0 pwl(0 0 50u 0 50.001u {vdd} 1.05m {vdd} 1.050001m 0)
+vosc_en osc_en_in 0 pwl(0 0 50u 0 {50u + edge} {vdd} {ring_stop} {vdd} {ring_stop + edge} 0)
 
 * every replica stays enabled, so each out node holds its own level, and each switch
-* closes 10 us before the previous one opens; the merge adds the nearest level first, and at
-* 13 ms the tt replica is left alone
-ven_ss en_ss_in 0 pwl(0 {vdd} 13.02m {vdd} 13.020001m 0)
+* closes 10 us before the previous one opens; the merge adds the nearest level first, and
+* in the last window the tt replica is left alone
+ven_ss en_ss_in 0 pwl(0 {vdd} {w5 + 2 * overlap} {vdd} {w5 + 2 * overlap + edge} 0)
 ven_tt en_tt_in 0 {vdd}
-ven_ff en_ff_in 0 pwl(0 {vdd} 13.02m {vdd} 13.020001m 0)
-vsel_ss sel_ss_in 0 pwl(0 {vdd} 4.01m {vdd} 4.010001m 0 10.5m 0 10.500001m {vdd} 13m {vdd} 13.000001m 0)
-vsel_tt sel_tt_in 0 pwl(0 {vdd} 1.6m {vdd} 1.600001m 0 4m 0 4.000001m {vdd} 7.01m {vdd} 7.010001m 0 10m 0 10.000001m {vdd})
-vsel_ff sel_ff_in 0 pwl(0 {vdd} 1.6m {vdd} 1.600001m 0 7m 0 7.000001m {vdd} 13m {vdd} 13.000001m 0)
+ven_ff en_ff_in 0 pwl(0 {vdd} {w5 + 2 * overlap} {vdd} {w5 + 2 * overlap + edge} 0)
+vsel_ss sel_ss_in 0 pwl(0 {vdd} {w2 + overlap} {vdd} {w2 + overlap + edge} 0
++ {w4 + 50 * overlap} 0 {w4 + 50 * overlap + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
+vsel_tt sel_tt_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w2} 0 {w2 + edge} {vdd}
++ {w3 + overlap} {vdd} {w3 + overlap + edge} 0 {w4} 0 {w4 + edge} {vdd})
+vsel_ff sel_ff_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w3} 0 {w3 + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
 xd_osc_en osc_en_in osc_en vdd 0 pin_driver
 xd_en_ss en_ss_in en_ss vdd 0 pin_driver
 xd_en_tt en_tt_in en_tt vdd 0 pin_driver
@@ -30,9 +44,12 @@ xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
+* the ring edges hold the step far below 50 us while osc_en is high, so the step limit only
+* acts on the replica windows; the dividers show whether the idle flops stay quiet there
 .control
-save v(vref) v(clk_fast) v(clk_slow) v(osc_en)
-tran 1n 16m 0 2u
-write whole.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en)
+option reltol=1e-3
+save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
+tran 1n 151.6m 0 50u
+write whole.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
 .endc
 .end

@@ -8,6 +8,7 @@ from cornerref import (
     band_excursion,
     corner,
     count_rising,
+    crossings,
     edge_times,
     emit,
     fit_tau,
@@ -18,26 +19,39 @@ from cornerref import (
     worst,
 )
 
-OSC_ON, OSC_OFF = 50e-6, 1.05e-3
 CLAMP_DELAY = 20e-6
 # window name, switch time, end of window
 WINDOWS = [
-    ("ss", 1.6e-3, 4.0e-3),
-    ("tt", 4.0e-3, 7.0e-3),
-    ("ff", 7.0e-3, 10.0e-3),
-    ("merged", 10.0e-3, 13.0e-3),
-    ("alone", 13.0e-3, 16.0e-3),
+    ("ss", 1.6e-3, 31.6e-3),
+    ("tt", 31.6e-3, 61.6e-3),
+    ("ff", 61.6e-3, 91.6e-3),
+    ("merged", 91.6e-3, 121.6e-3),
+    ("alone", 121.6e-3, 151.6e-3),
 ]
 SETTLED_BEFORE_END = 1.0e-3
+TAUS_PER_WINDOW = 5
 MIN_CYCLES = 20
 MAX_EDGE = 1.5e-9
 MAX_EXCURSION = 1e-3
 
+# dfrtp_1 minimum clock pulse widths (high, low) from the kit's slowest Liberty,
+# ss at -40 C and 1.28 V; no Liberty is given at 1.0 V
+MIN_HIGH_PULSE = 1.158e-9
+MIN_LOW_PULSE = 2.117e-9
+
 folder = run_folder()
 vdd = corner()["vdd"]
 require_transistors(folder, ["ref_core", "sensor"])
-traces = read_raw(folder / "whole.raw", ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(osc_en)"])
+names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(osc_en)", "v(div_fast)", "v(div_slow)"]
+traces = read_raw(folder / "whole.raw", names)
 time, vref = traces["axis"], traces["v(vref)"]
+
+# sensor window from the osc_en pin
+enable_rising = crossings(time, traces["v(osc_en)"], 0.5 * vdd, +1)
+enable_falling = crossings(time, traces["v(osc_en)"], 0.5 * vdd, -1)
+if len(enable_rising) != 1 or len(enable_falling) != 1 or enable_falling[0] <= enable_rising[0]:
+    raise SystemExit("osc_en does not rise and fall once")
+OSC_ON, OSC_OFF = float(enable_rising[0]), float(enable_falling[0])
 if time[-1] < WINDOWS[-1][2] - 1e-9:
     raise SystemExit(f"whole run ends at {time[-1]} s")
 checks = {}
@@ -54,7 +68,9 @@ for name, start, end in WINDOWS:
     emit(f"excursion_{name}_mv", excursion * 1e3)
     # the merge closes two switches in turn, so only single steps give a time constant
     if name in ("ss", "tt", "ff"):
-        emit(f"tau_{name}_ms", fit_tau(time[inside], vref[inside], start, final) * 1e3)
+        tau = fit_tau(time[inside], vref[inside], start, final)
+        emit(f"tau_{name}_ms", tau * 1e3)
+        checks[f"window_{name}"] = end - start >= TAUS_PER_WINDOW * tau
     checks[f"settle_{name}"] = settle <= (end - start) - SETTLED_BEFORE_END
     checks[f"band_{name}"] = excursion <= MAX_EXCURSION
     previous = final
@@ -79,6 +95,24 @@ for clock in ("clk_fast", "clk_slow"):
     checks[f"{clock}_cycles"] = cycles >= MIN_CYCLES
     checks[f"{clock}_edges"] = len(edges) >= 2 * MIN_CYCLES - 2 and edge <= MAX_EDGE
     checks[f"{clock}_low_off"] = high_while_off < 0.1 * vdd and late == 0
+
+    # pulse widths at half supply against the flop's minimum
+    up = crossings(time, wave, 0.5 * vdd, +1)
+    down = crossings(time, wave, 0.5 * vdd, -1)
+    high = [d - u for u, d in zip(up, down[down > up[0]])] if len(up) and len(down) else []
+    low = [u - d for d, u in zip(down, up[up > down[0]])] if len(up) and len(down) else []
+    if not high or not low:
+        raise SystemExit(f"{clock} has no whole pulse")
+    emit(f"{clock}_high_min_ns", worst(high, "min") * 1e9)
+    emit(f"{clock}_low_min_ns", worst(low, "min") * 1e9)
+    checks[f"{clock}_pulse"] = worst(high, "min") >= MIN_HIGH_PULSE and worst(low, "min") >= MIN_LOW_PULSE
+
+    # one divider toggle for each rising clock edge, and none once the ring is off
+    divider = traces[f"v({clock.replace('clk', 'div')})"]
+    toggles = len(crossings(time, divider, 0.5 * vdd, +1)) + len(crossings(time, divider, 0.5 * vdd, -1))
+    clock_edges = len(up)
+    emit(f"{clock}_toggle_mismatch", abs(toggles - clock_edges))
+    checks[f"{clock}_divider"] = toggles == clock_edges
 
 for name, passed in checks.items():
     if not passed:
