@@ -12,3 +12,44 @@ keeps about 0.25 V of drain and sees about 45 mV/V of the supply. This
 gives 0.81 to 0.86 %/V at every corner, against the specification's 1 %/V.
 The margin is small, and a wider or second stacked lvt is the next step if
 extraction moves it.
+
+Second stacked lvt
+------------------
+
+The design target of 0.8 %/V at 27 C leaves margin for extraction. With the
+single stack the signoff line bench gives 0.900 %/V at tt, 0.874 %/V at ss
+and 0.922 %/V at ff (27 C), and 1.002 %/V at ff and 70 C, so the stack node
+still passes about 45 mV/V of the supply to the replica lvt.
+
+A second stacked lvt (W = 9000 um in 450 fingers, L = 0.5 um, gate tied to
+source) was placed between the header and M4 in each replica. Its width is
+three times M4's, for the same reason that M4 is three times M5's, so M4 keeps
+its drain. In a deck of ref_core alone that steps its operating points as the
+vref, tc and line benches do (schematic, each corner's own replica), it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line, 27 C
+     - VREF at 1.2 V, 27 C
+     - TC at the corner's supply
+   * - tt
+     - 0.107 %/V (0.900 today)
+     - 88.80 mV (89.59)
+     - 74 ppm/C (68)
+   * - ss
+     - 0.103 %/V (0.874)
+     - 89.13 mV (89.91)
+     - 165 ppm/C (156)
+   * - ff
+     - 0.112 %/V (0.922)
+     - 89.18 mV (89.97)
+     - 52 ppm/C (51)
+
+Line sensitivity falls by about eight times and every replica stays within
+2 mV of the 90 mV target and within 250 ppm/C. The replicas are left with the
+single stack for now. The new stack node adds 4500 um2 of gate to a node that
+is charged only through body effect, which lengthens the tail that the
+start-up settling budget already carries for the first stack node, and that
+tail has not yet been measured against the 5 ms settling row.

@@ -1,0 +1,73 @@
+Whole bench run time
+====================
+
+The whole bench took 29.8 minutes of CPU at tt before each clock was loaded
+with the synthesised search's clock pins, against 10 minutes for one bench
+run. With those loads it is slower still, and it remains over the limit.
+
+Profile
+-------
+
+Every figure below is CPU time of one ngspice thread on the schematic at tt,
+1.2 V and 27 C, from copies of the bench's own netlist with the run shortened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Timepoints
+     - CPU time
+   * - rings held off, 16 ms, 2 us step limit
+     - 8540
+     - 209 s
+   * - rings on from 50 us, first 70 us, clock loads in place
+     - 4464
+     - 151 s
+   * - the same without the clock loads
+     - 4196
+     - 20 s
+   * - the same without the clock loads, reltol = 1e-3
+     - 1764
+     - 17 s
+   * - the same without the clock loads, trtol = 7
+     - 2063
+     - 12 s
+   * - clock loads in place, reltol = 1e-3 and KLU
+     - 1861
+     - 92 s
+   * - clock loads in place, reltol = 1e-3 and device bypass
+     - 2128
+     - 111 s
+   * - the first 1.2 ms of the bench, clock loads in place
+     - not finished
+     - over 33 min
+
+The ring window costs nearly all of the time. About half of the timepoints lie
+within 50 ns of a clock edge, and at reltol = 1e-4 each fast-ring cycle takes
+about 400 of them (165 at reltol = 1e-3). The 32 kit flops of the two clock
+loads hold about 900 of the deck's 1100 transistors, so each timepoint costs
+about 33 ms with them against 5 ms without. The replica windows are cheap once
+the rings stop. KLU and device bypass do not reduce the load time, and
+trtol = 7 steps over ring edges.
+
+Changes made
+------------
+
+The transient now runs with a 50 us step limit. The ring edges keep the step
+far below that while osc_en is high, so the limit only acts on the replica
+windows, where the dividers on both clocks show whether the idle flops stay
+quiet. reltol is 1e-3 in this bench. The settling band is 0.9 mV and the
+switch-over band 1 mV, against a voltage tolerance of about 90 uV at vref.
+With the rings held off, the 151.6 ms run of 30 ms windows takes 89 s at ss,
+1.0 V, 0 C and 96 s at ff, 1.8 V, 70 C (schematic). Neither divider toggled
+there.
+
+What remains
+------------
+
+The slow ring must give 20 cycles, so the ring window is about 1 ms at tt and
+1.5 ms at ss. At tt that is about 500 fast-ring cycles, which projects to about
+45 minutes at reltol = 1e-3 with the clock loads in place. The bench therefore
+still breaks the 10-minute rule at every corner, and signoff voids it at
+30 minutes. The remaining lever is the cost of each timepoint in the clock
+loads, not the replica windows.
