@@ -49,7 +49,11 @@ vref, tc and line benches do (schematic, each corner's own replica), it gives:
 
 Line sensitivity falls by about eight times and every replica stays within
 2 mV of the 90 mV target and within 250 ppm/C. The replicas are left with the
-single stack for now. The new stack node adds 4500 um2 of gate to a node that
-is charged only through body effect, which lengthens the tail that the
-start-up settling budget already carries for the first stack node, and that
-tail has not yet been measured against the 5 ms settling row.
+single stack for now, because the time constant gets slightly worse. In the
+whole bench's replica windows with the rings held off (schematic, ss, 1.0 V,
+0 C) the fitted tau of the steps into the ss-, tt- and ff-sized replicas rises
+from 4.90, 4.38 and 4.27 ms to 5.00, 4.45 and 4.34 ms, and settling to 1%
+takes 0.2 to 0.3 ms longer. The new stack node also adds 4500 um2 of gate to
+a node that is charged only through body effect, which lengthens the tail
+that the start-up settling budget already carries for the first stack node.
+That tail has not been measured against the 5 ms settling row.
