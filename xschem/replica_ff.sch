@@ -9,6 +9,7 @@ C {iopin.sym} -200 -370 0 0 {name=p2 lab=vddf}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=en}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=vss}
+C {iopin.sym} -200 -250 0 0 {name=p6 lab=stack}
 T {enable} 0 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -350 0 0 {name=M1
 W=0.42
@@ -81,8 +82,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 comment="three times m5 so that m5 keeps about 0.25 v of drain, for line"}
 C {lab_pin.sym} 380 -310 0 1 {name=l13 lab=top}
-C {lab_pin.sym} 340 -280 0 0 {name=l14 lab=mid}
-C {lab_pin.sym} 380 -250 0 1 {name=l15 lab=mid}
+C {lab_pin.sym} 340 -280 0 0 {name=l14 lab=stack}
+C {lab_pin.sym} 380 -250 0 1 {name=l15 lab=stack}
 C {lab_pin.sym} 380 -280 0 1 {name=l16 lab=vss}
 T {stack: the drain shift reaching m5 drops from 1 to about 0.05 v/v} 410 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -180 0 0 {name=M5
@@ -99,7 +100,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 comment="l for tau and zero tc, w for tens of pa at 0 c, shared source fingers"}
-C {lab_pin.sym} 380 -210 0 1 {name=l17 lab=mid}
+C {lab_pin.sym} 380 -210 0 1 {name=l17 lab=stack}
 C {lab_pin.sym} 340 -180 0 0 {name=l18 lab=out}
 C {lab_pin.sym} 380 -150 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 380 -180 0 1 {name=l20 lab=vss}
