@@ -1,0 +1,463 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -370 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 -340 0 0 {name=p3 lab=sel_ss}
+C {ipin.sym} -200 -310 0 0 {name=p4 lab=sel_tt}
+C {ipin.sym} -200 -280 0 0 {name=p5 lab=sel_ff}
+C {iopin.sym} -200 -250 0 0 {name=p6 lab=vref}
+C {iopin.sym} -200 -220 0 0 {name=p7 lab=stack_ss}
+C {iopin.sym} -200 -190 0 0 {name=p8 lab=stack_tt}
+C {iopin.sym} -200 -160 0 0 {name=p9 lab=stack_ff}
+T {enable} 0 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="long channel for leakage at ff 70 c"}
+C {lab_pin.sym} 80 -430 0 1 {name=l1 lab=en_b}
+C {lab_pin.sym} 40 -400 0 0 {name=l2 lab=sel_ss}
+C {lab_pin.sym} 80 -370 0 1 {name=l3 lab=n1}
+C {lab_pin.sym} 80 -400 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -270 0 0 {name=M2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="stack of the nand3"}
+C {lab_pin.sym} 80 -300 0 1 {name=l5 lab=n1}
+C {lab_pin.sym} 40 -270 0 0 {name=l6 lab=sel_tt}
+C {lab_pin.sym} 80 -240 0 1 {name=l7 lab=n2}
+C {lab_pin.sym} 80 -270 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -140 0 0 {name=M3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="stack of the nand3"}
+C {lab_pin.sym} 80 -170 0 1 {name=l9 lab=n2}
+C {lab_pin.sym} 40 -140 0 0 {name=l10 lab=sel_ff}
+C {lab_pin.sym} 80 -110 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 80 -140 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -10 0 0 {name=M4
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="long channel for leakage at ff 70 c"}
+C {lab_pin.sym} 80 -40 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 40 -10 0 0 {name=l14 lab=sel_ss}
+C {lab_pin.sym} 80 20 0 1 {name=l15 lab=en_b}
+C {lab_pin.sym} 80 -10 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 60 120 0 0 {name=M5
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 80 90 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 40 120 0 0 {name=l18 lab=sel_tt}
+C {lab_pin.sym} 80 150 0 1 {name=l19 lab=en_b}
+C {lab_pin.sym} 80 120 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=M6
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 -430 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 340 -400 0 0 {name=l22 lab=sel_ff}
+C {lab_pin.sym} 380 -370 0 1 {name=l23 lab=en_b}
+C {lab_pin.sym} 380 -400 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -270 0 0 {name=M7
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 1 {name=l25 lab=en}
+C {lab_pin.sym} 340 -270 0 0 {name=l26 lab=en_b}
+C {lab_pin.sym} 380 -240 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 380 -270 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -140 0 0 {name=M8
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="en high only while every sel is high"}
+C {lab_pin.sym} 380 -170 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 340 -140 0 0 {name=l30 lab=en_b}
+C {lab_pin.sym} 380 -110 0 1 {name=l31 lab=en}
+C {lab_pin.sym} 380 -140 0 1 {name=l32 lab=vdd}
+T {bias mirror} 300 -70 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -10 0 0 {name=M9
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="supply switch of the bias"}
+C {lab_pin.sym} 380 -40 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 340 -10 0 0 {name=l34 lab=en_b}
+C {lab_pin.sym} 380 20 0 1 {name=l35 lab=head}
+C {lab_pin.sym} 380 -10 0 1 {name=l36 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 360 120 0 0 {name=M10
+W=2
+L=1
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="mirror input; its mismatch does not reach out"}
+C {lab_pin.sym} 380 90 0 1 {name=l37 lab=head}
+C {lab_pin.sym} 340 120 0 0 {name=l38 lab=bias}
+C {lab_pin.sym} 380 150 0 1 {name=l39 lab=bias}
+C {lab_pin.sym} 380 120 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=M11
+W=20
+L=1
+nf=10
+mult=1
+ad=2.9
+pd=22.9
+as=3.48
+ps=27.48
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="ten times the input, feeds the output pair"}
+C {lab_pin.sym} 680 -430 0 1 {name=l41 lab=head}
+C {lab_pin.sym} 640 -400 0 0 {name=l42 lab=bias}
+C {lab_pin.sym} 680 -370 0 1 {name=l43 lab=gate}
+C {lab_pin.sym} 680 -400 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -270 0 0 {name=M12
+W=10
+L=1
+nf=5
+mult=1
+ad=1.74
+pd=13.74
+as=1.74
+ps=13.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="five times the input, feeds the stack level"}
+C {lab_pin.sym} 680 -300 0 1 {name=l45 lab=head}
+C {lab_pin.sym} 640 -270 0 0 {name=l46 lab=bias}
+C {lab_pin.sym} 680 -240 0 1 {name=l47 lab=level}
+C {lab_pin.sym} 680 -270 0 1 {name=l48 lab=vdd}
+T {bias sinks} 600 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -140 0 0 {name=M13
+W=940
+L=0.5
+nf=47
+mult=1
+ad=139.2
+pd=973.92
+as=139.2
+ps=973.92
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+comment="gate at out: about 16 times its zero-vgs current"}
+C {lab_pin.sym} 680 -170 0 1 {name=l49 lab=bias}
+C {lab_pin.sym} 640 -140 0 0 {name=l50 lab=out}
+C {lab_pin.sym} 680 -110 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 680 -140 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -10 0 0 {name=M14
+W=3000
+L=0.5
+nf=150
+mult=1
+ad=435
+pd=3043.5
+as=440.8
+ps=3084.08
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+comment="zero-vgs floor so the bias starts at a third of its final current"}
+C {lab_pin.sym} 680 -40 0 1 {name=l53 lab=bias}
+C {lab_pin.sym} 640 -10 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 680 20 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 680 -10 0 1 {name=l56 lab=vss}
+T {output pair} 600 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 120 0 0 {name=M15
+W=2100
+L=1
+nf=105
+mult=1
+ad=307.4
+pd=2150.74
+as=307.4
+ps=2150.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+comment="about 120 times the squares of m16 sets out near 89 mv at 0 c"}
+C {lab_pin.sym} 680 90 0 1 {name=l57 lab=gate}
+C {lab_pin.sym} 640 120 0 0 {name=l58 lab=gate}
+C {lab_pin.sym} 680 150 0 1 {name=l59 lab=out}
+C {lab_pin.sym} 680 120 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -400 0 0 {name=M16
+W=70
+L=4
+nf=7
+mult=1
+ad=11.6
+pd=82.32
+as=11.6
+ps=82.32
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+comment="280 um2 keeps the level mismatch near 0.3 mv sigma"}
+C {lab_pin.sym} 980 -430 0 1 {name=l61 lab=out}
+C {lab_pin.sym} 940 -400 0 0 {name=l62 lab=gate}
+C {lab_pin.sym} 980 -370 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 980 -400 0 1 {name=l64 lab=vss}
+T {stack level} 900 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -270 0 0 {name=M17
+W=190
+L=1
+nf=19
+mult=1
+ad=29
+pd=205.8
+as=29
+ps=205.8
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="puts level at the ss and tt stack node at 0 c"}
+C {lab_pin.sym} 980 -300 0 1 {name=l65 lab=level}
+C {lab_pin.sym} 940 -270 0 0 {name=l66 lab=level}
+C {lab_pin.sym} 980 -240 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 980 -270 0 1 {name=l68 lab=vss}
+T {held while off} 900 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -140 0 0 {name=M18
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="holds bias low while off, which also kicks the mirror on at enable"}
+C {lab_pin.sym} 980 -170 0 1 {name=l69 lab=bias}
+C {lab_pin.sym} 940 -140 0 0 {name=l70 lab=en_b}
+C {lab_pin.sym} 980 -110 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 980 -140 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -10 0 0 {name=M19
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 980 -40 0 1 {name=l73 lab=gate}
+C {lab_pin.sym} 940 -10 0 0 {name=l74 lab=en_b}
+C {lab_pin.sym} 980 20 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 980 -10 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 120 0 0 {name=M20
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 980 90 0 1 {name=l77 lab=out}
+C {lab_pin.sym} 940 120 0 0 {name=l78 lab=en_b}
+C {lab_pin.sym} 980 150 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 980 120 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=M21
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1280 -430 0 1 {name=l81 lab=level}
+C {lab_pin.sym} 1240 -400 0 0 {name=l82 lab=en_b}
+C {lab_pin.sym} 1280 -370 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1280 -400 0 1 {name=l84 lab=vss}
+T {switches} 1200 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -270 0 0 {name=M22
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="minimum width cut-off switch, long for leakage into vref"}
+C {lab_pin.sym} 1280 -300 0 1 {name=l85 lab=out}
+C {lab_pin.sym} 1240 -270 0 0 {name=l86 lab=en}
+C {lab_pin.sym} 1280 -240 0 1 {name=l87 lab=vref}
+C {lab_pin.sym} 1280 -270 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=M23
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1280 -170 0 1 {name=l89 lab=level}
+C {lab_pin.sym} 1240 -140 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 1280 -110 0 1 {name=l91 lab=stack_ss}
+C {lab_pin.sym} 1280 -140 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -10 0 0 {name=M24
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1280 -40 0 1 {name=l93 lab=level}
+C {lab_pin.sym} 1240 -10 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 1280 20 0 1 {name=l95 lab=stack_tt}
+C {lab_pin.sym} 1280 -10 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 120 0 0 {name=M25
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1280 90 0 1 {name=l97 lab=level}
+C {lab_pin.sym} 1240 120 0 0 {name=l98 lab=en}
+C {lab_pin.sym} 1280 150 0 1 {name=l99 lab=stack_ff}
+C {lab_pin.sym} 1280 120 0 1 {name=l100 lab=vss}
