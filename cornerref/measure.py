@@ -146,3 +146,56 @@ def band_excursion(value, low, high):
     _finite(value)
     low, high = min(low, high), max(low, high)
     return float(max(0.0, np.max(value - high), np.max(low - value)))
+
+
+def peak_average(time, value, window, start=None, stop=None):
+    """Largest average of value over any window of the given length between start and stop.
+    The waveform is taken as piecewise linear between the simulator's own points and
+    integrated exactly, so a narrow spike counts once with its true area."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    if len(time) != len(value) or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time must rise and match the values")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if window <= 0 or not (time[0] <= start and start + window <= stop <= time[-1]):
+        raise ValueError(f"window of {window} does not fit in {start}..{stop}")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+
+    def integral(t):
+        # exact integral of the linear pieces up to each t
+        index = np.clip(np.searchsorted(time, t, side="right") - 1, 0, len(time) - 2)
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        span = np.where(t1 > t0, t1 - t0, 1.0)
+        dt = t - t0
+        slope = np.where(t1 > t0, (v1 - v0) / span, 0.0)
+        return charge[index] + v0 * dt + 0.5 * slope * dt * dt
+
+    # the average is piecewise quadratic in the window start, so its peak lies where
+    # one edge sits on a time point or where the two edge values are equal
+    inside = time[(time >= start) & (time <= stop)]
+    begins = np.concatenate((inside, inside - window, [start, stop - window]))
+    begins = begins[(begins >= start) & (begins <= stop - window)]
+    ends = begins + window
+    edge_start = np.interp(begins, time, value)
+    edge_end = np.interp(ends, time, value)
+    order = np.argsort(begins)
+    begins, edge_start, edge_end = begins[order], edge_start[order], edge_end[order]
+    difference = edge_end - edge_start
+    turn = np.nonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)[0]
+    fraction = difference[turn] / (difference[turn] - difference[turn + 1])
+    begins = np.concatenate((begins, begins[turn] + fraction * (begins[turn + 1] - begins[turn])))
+    averages = (integral(begins + window) - integral(begins)) / window
+    return float(averages.max())
+
+
+def final_from_operating_point(end, operating_point, tolerance):
+    """The final value for settling: the held-pin operating point, provided the transient ends
+    within tolerance of it. A run that ends farther away has not settled and gives no figure."""
+    if not (math.isfinite(end) and math.isfinite(operating_point)):
+        raise ValueError("end or operating point is not a number")
+    if abs(end - operating_point) > tolerance:
+        raise ValueError(f"the run ends {1e3 * (end - operating_point):+.3f} mV from the operating point")
+    return float(operating_point)

@@ -9,7 +9,9 @@ from cornerref import (
     box_tc_ppm,
     count_rising,
     edge_times,
+    final_from_operating_point,
     fit_tau,
+    peak_average,
     settle_time,
     window_mean,
     worst,
@@ -158,3 +160,97 @@ def test_a_runt_is_an_infinite_edge():
     assert len(rising) == 2
     assert rising[0] == pytest.approx(0.8e-9, rel=1e-2)
     assert rising[1] == math.inf
+
+
+def spike_train(height, start=5e-6, count=20, spacing=50e-9, width=0.1e-9, base=1e-6, stop=20e-6):
+    # triangular spikes with points only at their feet and tip, as the simulator leaves them
+    points = [(0.0, base)]
+    for k in range(count):
+        t = start + k * spacing
+        points += [(t, base), (t + width / 2, base + height), (t + width, base)]
+    points.append((stop, base))
+    time, value = np.array(points).T
+    return time, value
+
+
+def test_peak_average_counts_each_spike_once():
+    time, value = spike_train(200e-6)
+    # 20 spikes of 10 fC inside one microsecond add 0.2 uA to the 1 uA base
+    assert peak_average(time, value, 1e-6) == pytest.approx(1.2e-6, rel=1e-6)
+
+
+def test_peak_average_tells_a_factor_of_two():
+    low = peak_average(*spike_train(200e-6), 1e-6) - 1e-6
+    high = peak_average(*spike_train(400e-6), 1e-6) - 1e-6
+    assert high == pytest.approx(2 * low, rel=1e-6)
+
+
+def test_peak_average_beats_a_resampled_grid():
+    time, value = spike_train(200e-6, start=5e-6 - 0.05e-9)
+    grid = 5e-6 + 50e-9 * np.arange(20)
+    resampled = np.interp(grid, time, value)
+    # a grid point on every spike tip counts each 0.1 ns spike as 50 ns wide
+    assert np.mean(resampled) > 1e-4
+    assert peak_average(time, value, 1e-6) == pytest.approx(1.2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("first,second", [(2e-6, 3e-6), (3e-6, 2e-6)])
+def test_peak_average_picks_the_larger_pulse_in_either_order(first, second):
+    time = np.array([0, 2e-6, 2e-6, 2.5e-6, 2.5e-6, 6e-6, 6e-6, 6.5e-6, 6.5e-6, 10e-6])
+    value = np.array([0, 0, first, first, 0, 0, second, second, 0, 0])
+    # each pulse lasts half the window
+    assert peak_average(time, value, 1e-6) == pytest.approx(0.5 * max(first, second), rel=1e-9)
+
+
+def test_peak_average_keeps_the_sign():
+    time = np.linspace(0, 10e-6, 101)
+    assert peak_average(time, -np.ones_like(time) * 1e-6, 1e-6) == pytest.approx(-1e-6)
+
+
+def test_peak_average_refuses_bad_input():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        peak_average(time, np.ones_like(time), 20e-6)
+    with pytest.raises(ValueError):
+        peak_average(time[::-1], np.ones_like(time), 1e-6)
+    with pytest.raises(ValueError):
+        peak_average(time, np.ones(50), 1e-6)
+    with pytest.raises(ValueError):
+        peak_average(time, np.full_like(time, math.nan), 1e-6)
+
+
+def slow_exponential(stop):
+    tau, final = 4.8e-3, 0.090
+    true_settle = 6.05e-3
+    error = 0.01 * final * math.exp(true_settle / tau)
+    time = np.linspace(0, stop, int(stop / 1e-6) + 1)
+    return time, final - error * np.exp(-time / tau), final, true_settle
+
+
+def test_settling_against_the_operating_point_finds_the_true_time():
+    time, value, final, true_settle = slow_exponential(40e-3)
+    settled = final_from_operating_point(value[-1], final, 0.1e-3)
+    assert settle_time(time, value, settled, 0.01) == pytest.approx(true_settle, rel=1e-3)
+
+
+def test_settling_shortcuts_understate_a_slow_tail():
+    time, value, final, true_settle = slow_exponential(6e-3)
+    # the last value of a 6 ms run as the final value
+    assert settle_time(time, value, value[-1], 0.01) < 0.8 * true_settle
+
+    # a stop rule: the run is called settled once it moves less than 1% in the last millisecond
+    last_ms = time >= time[-1] - 1e-3
+    movement = value[last_ms].max() - value[last_ms].min()
+    assert movement < 0.01 * final
+    assert settle_time(time, value, value[-1], 0.01) < 5e-3
+
+    with pytest.raises(ValueError):
+        final_from_operating_point(value[-1], final, 0.1e-3)
+
+
+def test_operating_point_check_refuses_garbage():
+    with pytest.raises(ValueError):
+        final_from_operating_point(math.nan, 0.09, 0.1e-3)
+    with pytest.raises(ValueError):
+        final_from_operating_point(0.0899, 0.0901, 0.1e-3)
+    assert final_from_operating_point(0.09005, 0.0900, 0.1e-3) == 0.0900
