@@ -1,21 +1,32 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from cornerref import corner, count_rising, crossings, emit, read_raw, require_transistors, run_folder, settle_time
+from cornerref import (
+    corner,
+    count_rising,
+    crossings,
+    emit,
+    final_from_operating_point,
+    peak_average,
+    read_raw,
+    require_transistors,
+    run_folder,
+    settle_time,
+)
 
 RESET_RELEASE = 30e-6
 AFTER_DONE = 4e-3
 QUIET = 1e-3
 AVERAGE = 1e-6
+END_TOLERANCE = 0.1e-3
+HELD = ("v(held_ss)", "v(held_tt)", "v(held_ff)")
 
 folder = run_folder()
 setting = corner()
 vdd = setting["vdd"]
-require_transistors(folder, ["ref_core", "sensor"])
-names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(done)", "v(code1)", "v(code0)", "i(vmeter)"]
+require_transistors(folder, ["ref_core", "sensor", "precharge"])
+names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(done)", "v(code1)", "v(code0)", "i(vmeter)", *HELD]
 traces = read_raw(folder / "startup.raw", names)
 time, vref = traces["axis"], traces["v(vref)"]
 end = time[-1]
@@ -34,18 +45,27 @@ if end - done_time < AFTER_DONE:
 
 code = 2 * int(traces["v(code1)"][-1] > 0.5 * vdd) + int(traces["v(code0)"][-1] > 0.5 * vdd)
 emit("code", code)
+if code not in (0, 1, 2):
+    raise SystemExit(f"code {code} names no replica")
 if setting["replica"] is not None:
     emit("replica_ok", 1 if code == setting["replica"] else 0)
 
-final = float(vref[-1])
-emit("vref_final_mv", final * 1e3)
-emit("settle_ms", settle_time(time, vref, final, 0.01, start=0.0) * 1e3)
-
-# largest 1 us average of the ip's supply current while the search runs
-grid = np.arange(RESET_RELEASE, done_time, AVERAGE / 20)
-current = np.interp(grid, time, traces["i(vmeter)"])
-charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
-steps = 20
-averages = (charge[steps:] - charge[:-steps]) / AVERAGE
-emit("peak_ua", averages.max() * 1e6)
+# peak supply current while the search runs, on the simulator's own time points
+peak = peak_average(time, traces["i(vmeter)"], AVERAGE, RESET_RELEASE, done_time)
+emit("peak_ua", peak * 1e6)
 print("note: peak_ua is the transistors' current; the logic's own switching is not added yet")
+
+# final value from the held copy of the chosen code, which sat at its operating point
+# throughout; the transient must end on it before a settling time means anything
+held = traces[HELD[code]]
+operating_point = float(held[0])
+if abs(float(held[-1]) - operating_point) > 1e-6:
+    raise SystemExit("the held core moved during the run, so it is no operating point")
+emit("vref_op_mv", operating_point * 1e3)
+emit("vref_end_mv", float(vref[-1]) * 1e3)
+emit("end_minus_op_mv", (float(vref[-1]) - operating_point) * 1e3)
+try:
+    final = final_from_operating_point(float(vref[-1]), operating_point, END_TOLERANCE)
+except ValueError as error:
+    raise SystemExit(f"no settling time: {error}, more than 0.1 mV")
+emit("settle_ms", settle_time(time, vref, final, 0.01, start=0.0) * 1e3)
