@@ -72,8 +72,9 @@ stack node (0.286 V against 0.308 V at 1.8 V), so the startup bench's check
 that the run ends within 0.1 mV of the operating point is not met at ss, 0 C
 with a 6 ms run.
 
-The precharge draws 5.7 nA at ss, 1.0 V, 0 C and about 2.7 uA at ff, 1.8 V,
-70 C (unloaded operating points of the first sizing, schematic), because the
-bias follows the lvt zero-VGS current. The hot figure counts against the peak
-row and needs a current limit in the mirror supply, which leaves the level
+The precharge draws 12.5 nA at ss, 1.0 V, 0 C, 0.21 uA at tt, 1.2 V, 27 C
+and 7.4 uA at ff, 1.8 V, 70 C (unloaded operating points of the leaf,
+schematic), because the bias follows the lvt zero-VGS current. The hot figure
+breaks the 2 uA peak row while the search runs. A current limit in the
+mirror supply (M9 long and narrow) is the next step, and it leaves the level
 unchanged because the level does not depend on the bias current.
