@@ -20,6 +20,10 @@ xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
+* the ring edges hold the step while the search runs, and the default relative
+* tolerance takes a third of the time points there
+.option reltol=1e-3
+
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
 tran 1n 3.5m 0 2u

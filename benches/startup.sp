@@ -31,6 +31,10 @@ xload_ss held_ss 0 vref_load
 xload_tt held_tt 0 vref_load
 xload_ff held_ff 0 vref_load
 
+* the ring edges hold the step while the search runs, and the default relative
+* tolerance takes a third of the time points there
+.option reltol=1e-3
+
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter) v(held_ss) v(held_tt) v(held_ff)
 tran 1n 6m 0 2u
