@@ -20,6 +20,9 @@ xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
+* counts, not edges, are read here, so the default relative tolerance serves
+.option reltol=1e-3
+
 .control
 save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
 tran 1n 1.2m 0 2u

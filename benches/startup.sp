@@ -20,24 +20,14 @@ xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
-* final values: one core a code with its pins held from the start, so the
-* transient's own operating point solves them and they stay put
-vheld held_source 0 {vdd}
-xheld_feed held_source held supply_feed
-xheld_ss held 0 held_ss held 0 0 held 0 0 ref_core
-xheld_tt held 0 held_tt 0 held 0 0 held 0 ref_core
-xheld_ff held 0 held_ff 0 0 held 0 0 held ref_core
-xload_ss held_ss 0 vref_load
-xload_tt held_tt 0 vref_load
-xload_ff held_ff 0 vref_load
 
 * the ring edges hold the step while the search runs, and the default relative
 * tolerance takes a third of the time points there
 .option reltol=1e-3
 
 .control
-save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter) v(held_ss) v(held_tt) v(held_ff)
+save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
 tran 1n 6m 0 2u
-write startup.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter) v(held_ss) v(held_tt) v(held_ff)
+write startup.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
 .endc
 .end

@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,13 +22,13 @@ AFTER_DONE = 4e-3
 QUIET = 1e-3
 AVERAGE = 1e-6
 END_TOLERANCE = 0.1e-3
-HELD = ("v(held_ss)", "v(held_tt)", "v(held_ff)")
+PINS = {0: "held 0 0 held 0 0", 1: "0 held 0 0 held 0", 2: "0 0 held 0 0 held"}
 
 folder = run_folder()
 setting = corner()
 vdd = setting["vdd"]
 require_transistors(folder, ["ref_core", "sensor", "precharge"])
-names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(done)", "v(code1)", "v(code0)", "i(vmeter)", *HELD]
+names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(done)", "v(code1)", "v(code0)", "i(vmeter)"]
 traces = read_raw(folder / "startup.raw", names)
 time, vref = traces["axis"], traces["v(vref)"]
 end = time[-1]
@@ -55,12 +57,37 @@ peak = peak_average(time, traces["i(vmeter)"], AVERAGE, RESET_RELEASE, done_time
 emit("peak_ua", peak * 1e6)
 print("note: peak_ua is the transistors' current; the logic's own switching is not added yet")
 
-# final value from the held copy of the chosen code, which sat at its operating point
-# throughout; the transient must end on it before a settling time means anything
-held = traces[HELD[code]]
-operating_point = float(held[0])
-if abs(float(held[-1]) - operating_point) > 1e-6:
-    raise SystemExit("the held core moved during the run, so it is no operating point")
+# final value: an operating point of the same run's models and netlist, ref_core
+# with the chosen code's pins held, solved from the start in a deck of its own
+def operating_point(code):
+    deck = (folder / "run.sp").read_text().splitlines()
+    deck = [re.sub(r"^\.include\s+(?![/\"])(\S+)", lambda match: f".include {folder / match.group(1)}", line) for line in deck]
+    start = next(i for i, line in enumerate(deck) if line.startswith("vsource source"))
+    stop = next(i for i, line in enumerate(deck) if line.strip() == ".endc")
+    body = [line for line in deck[start:stop + 1] if line.startswith(".model")]
+    held = [
+        "vheld held_source 0 {vdd}",
+        "xheld_feed held_source held supply_feed",
+        f"xheld held 0 vref_held {PINS[code]} ref_core",
+        "xheld_load vref_held 0 vref_load",
+        ".control",
+        "op",
+        "print v(vref_held)",
+        ".endc",
+    ]
+    work = folder / "final_op"
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (work / "final_op.sp").write_text("\n".join(deck[:start] + body + held + deck[stop + 1:]) + "\n")
+    run = subprocess.run(["ngspice", "-b", "final_op.sp"], cwd=work, capture_output=True, text=True)
+    (work / "final_op.log").write_text(run.stdout + run.stderr)
+    values = re.findall(r"^v\(vref_held\)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)
+    if run.returncode != 0 or len(values) != 1 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+        raise SystemExit(f"the held-pin operating point failed, see {work / 'final_op.log'}")
+    return float(values[0])
+
+
+operating_point = operating_point(code)
 emit("vref_op_mv", operating_point * 1e3)
 emit("vref_end_mv", float(vref[-1]) * 1e3)
 emit("end_minus_op_mv", (float(vref[-1]) - operating_point) * 1e3)
