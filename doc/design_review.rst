@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading, with concrete cases worked through the sequence, the budgets and the worst corners. The table below keeps every fault that was shown, its fix, and the bench or test that covers it today. Findings 1 to 11 come from the first review of the plan and findings 12 to 15 from a second one. "Covered" names a bench that runs in ``signoff run`` or a pytest test, and the status says what that run shows now.
+The plan was reviewed before design work by reading, with concrete cases worked through the sequence, the budgets and the worst corners. The table below keeps every fault that was shown, its fix, and the bench or test that covers it today. Findings 1 to 11 come from the first review of the plan, findings 12 to 15 from a second one, and findings 16 to 30 from a review of the first circuit after it ran at typical, with runs outside the three corners. "Covered" names a bench that runs in ``signoff run`` or a pytest test, and the status says what that run shows now.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,78 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - moderate
      - The rail filter is five segments of res_xhigh_po (about 3.7 MOhm) with 3.6 pF of MIM capacitance.
      - ripple and tc benches. ngspice's res_xhigh_po model has no thermal noise and no temperature coefficient (doc/notes_xhigh_po_noise.rst), which affects no row.
+   * - 16
+     - At one supply the rings count 178 at tt, 1.0 V and 194 at ff, 1.0 V (both pick ss), and 370 at tt, 1.8 V and 359 at ss, 1.8 V (both pick ff), because the fast ring's L = 4 um restoring inverters set a third of its period.
+     - fatal
+     - A period set by the starving current alone, thresholds set at 1.2 V, and the select row at 1.0, 1.2 and 1.8 V.
+     - Rows select (startup bench) and sensor_select (sensor bench) at three supplies. Not met: three ring attempts are recorded in doc/notes_ring_restoring.rst, and the best gave 0.23 in ln(count) between 1.0 and 1.8 V at tt, four times the distance to a threshold. The rings are unchanged and both rows are listed in signoff/pending.
+   * - 17
+     - ff, 1.8 V, 70 C counts 204 and picks the ss-sized replica, and tt at 0 C picks the ff-sized one, which misses settling at 0 C.
+     - fatal
+     - A decision that holds from 0 to 70 C through the bias current's temperature slope or a smaller threshold term.
+     - Row code at 0, 27 and 70 C. Out of reach with this architecture: a DC characterisation of the two starving devices (doc/notes_sensor_temperature.rst) gives a temperature drift of 4 to 9 times the distance to a threshold at every length from 0.5 to 20 um, and the kit's slope factors (1.33 to 1.44 lvt, 1.39 to 1.48 svt) leave no bias lever. Thresholds that follow temperature need a change of architecture. Listed in signoff/pending.
+   * - 18
+     - ss and tt, 0 C: the pair's own time constant makes settling from 0 V take 25.6 ms at ss and 10.9 ms at tt against the held-pin operating point.
+     - fatal
+     - A precharge of vref and the out nodes while all sel pins are high, cut off at selection.
+     - xschem/precharge.sch in ref_core. Pin-driven scratch start-ups settle at 1.45 ms at ss and tt, 0 C for the right replica, and 30 seeds keep the level at selection within +0.08 to +1.60 mV at ss, 1.0 V and +0.10 to +2.23 mV at tt (doc/notes_precharge.rst). Row settle: see signoff/pending for the conditions still missed.
+   * - 19
+     - ss, 0 C: each replica's stack node restores through body effect with a 30 ms time constant and leaves a 0.65 to 1 mV tail at 5 ms.
+     - serious
+     - The precharge also sets each stack node.
+     - The stack node is a pin of each replica leaf and the precharge drives it through its own switch. Partly met: the precharge's stack level follows the supply at 15 mV/V against the node's own 46 mV/V, so at ss, 0 C a 6 ms run ends 0.13 to 0.46 mV from the operating point (doc/notes_precharge.rst).
+   * - 20
+     - settle_ms took its final value from the end of a run that still moved, which reads 5.9 ms for a true 25.6 ms.
+     - serious
+     - The final value is a held-pin operating point of the same netlist, and the run must end within 0.1 mV of it.
+     - benches/startup_post.py solves ref_core with the chosen code's pins held in a deck of its own on the run's models, prints vref_op_mv, vref_end_mv and end_minus_op_mv, and gives no settling time when the end is 0.1 mV or more away. tests/test_measure.py checks it on a 4.8 ms exponential whose true 1% settling is 6.05 ms. Met.
+   * - 21
+     - The count sits 0.165 in ln from each threshold, with nothing budgeted for the resistor corner or vb settling.
+     - moderate
+     - One count-error budget in ln(count).
+     - doc/count_budget.rst, with each term from a named run. Not met: temperature alone exceeds the gap. The 30-seed sensor mismatch run has not been made.
+   * - 22
+     - The startup bench's 14.1 uA peak came from resampling 0.1 ns buffer spikes on a 50 ns grid.
+     - moderate
+     - Charge integrated on the simulator's own time points; the vb start-up charge limited.
+     - cornerref.measure.peak_average with a spike-train test in tests/test_measure.py; the startup bench prints peak_ua at every corner (stretch row peak). The revised osc_bias with a limited start-up charge was run alone and is not adopted (doc/notes_ring_restoring.rst). The precharge draws 7.4 uA at ff, 1.8 V, 70 C while the search runs (doc/notes_precharge.rst).
+   * - 23
+     - ss, 0 C: the whole bench's 3 ms windows are shorter than five time constants, and at ff the step into the ss-sized replica leaves the band by 1.47 mV.
+     - serious
+     - Windows of at least five time constants and the switch-over glitch fixed at its cause.
+     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). Row function: see signoff/pending.
+   * - 24
+     - Line sensitivity is 0.92 %/V at ff, 27 C and 1.00 %/V at ff, 70 C on the schematic.
+     - moderate
+     - A design target of 0.8 %/V at 27 C.
+     - Not met: a second stacked lvt was tried (doc/notes_line_stack.rst) and not adopted because it slowed the replica at ss, 0 C. Line row met at 27 C (0.92 %/V at ff); the ff, 70 C crossing gives 1.002 %/V (doc/crossings.rst).
+   * - 25
+     - ss and tt, 1.8 V, 0 C: the sensor run did not finish, so the calibration time there was never shown.
+     - serious
+     - Carry the resistor's missing 4% and make the 1.8 V, 0 C run finish.
+     - Not shown. No sensor run at 1.8 V, 0 C has been made with the present rings. Listed in signoff/pending.
+   * - 26
+     - ff, mismatch sample 18: the powered-down osc_bias resistor string floats and stops the operating point.
+     - moderate
+     - Every node of osc_bias held while it is off.
+     - Not met in the committed bias. A revised osc_bias that holds its resistor string at vss was run alone (doc/notes_ring_restoring.rst) and is not adopted yet. The vref mismatch run at ss and ff has not been made. Listed in signoff/pending.
+   * - 27
+     - ff, 1.8 V, 70 C: the idle figure takes the logic's leakage from the typical Liberty, while the cells and six minimum-length inverters draw 16 to 17 nA there.
+     - moderate
+     - Longer channels in the always-on inverters and the idle figure at every corner.
+     - The replica and tgate inverters are at L = 0.5 um, which cut a pfet's leakage at ff, 70 C from 1.65 nA to 2.2 pA (doc/notes_always_on_inverters.rst). The idle bench prints idd_corner_na at every corner with the synthesised cells simulated as transistors (flow/logic_spice.py), as the stretch row idle_corner.
+   * - 28
+     - A fresh clone cannot run make pair-sweep, because the deck includes a corner file that nothing writes.
+     - moderate
+     - The sweep writes every file it includes.
+     - sweep/pair_sweep.py writes its corner files from the kit. make pair-sweep at this commit reproduces the sizes of doc/pair_sweep.rst (50 s). Met.
+   * - 29
+     - 1.8 V: a kit flop divider on clk_slow toggled 66 times for 32 edges in a large deck with trtol=1 and a 2 us step limit.
+     - serious
+     - Settings under which kit-cell flops stay quiet, shown by a divider that toggles once an edge.
+     - Each clock load holds one whole kit flop wired as a divider (benches/fixture.spice), and the whole bench counts its toggles against the clock edges. The sensor bench does not count them yet. Listed in signoff/pending.
+   * - 30
+     - ss, 1.0 V, 0 C: the benches loaded each clock with one flop, while the synthesised search puts 12 flops on clk_fast and 20 on clk_slow.
+     - serious
+     - Load each clock with the real clock pins and size the driver for 1.5 ns there.
+     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. The ring's output driver is not resized. The whole bench at ss measures the edges (row function).
