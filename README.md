@@ -19,30 +19,29 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run A come from `signoff run signoff/cumcornerref.toml` on the sources of this commit except the tc and line benches, which that run took as dc sweeps, and rows marked run B from `signoff sim signoff/cumcornerref.toml tc` and `line` with per-point operating points (doc/notes_dc_sweep.rst). The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C); signoff/pending lists everything not met.
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` on the sources of this commit, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
 
 | Row | Figure (worst) | Limit | Status | Run |
 |---|---|---|---|---|
-| VREF after selection, 1.2 V, 27 C | 89.58 (tt), 89.90 (ss), 89.96 (ff) mV | | printed | A |
-| Spread after selection | 0.38 mV | at most 10 mV | met | A |
-| Spread of the tt-sized replica (before selection) | 18.7 mV | | printed | A |
-| TC, box method, 0 to 70 C | 153 ppm/C (ss); 67 (tt), 51 (ff) | at most 250 ppm/C | met | B |
-| Line sensitivity, 1.0 to 1.8 V, 27 C | 0.92 %/V (ff); 0.90 (tt), 0.88 (ss) | at most 1 %/V | met | B |
-| Ripple, 100 mV 1 MHz on 1.2 V | 0.82 mV (tt); vddf 36.6 dB below vdd | at most 2 mV | met | A |
-| Supply current after calibration, tt | 0.71 nA (0.41 transistors, 0.30 logic leakage) | at most 20 nA | met | A |
-| Whole circuit on pins, tt (function_typ) | works = 1 | 1 | met | A |
-| Whole circuit on pins, every corner | works = 0 at ss and ff | 1 | not met | A |
-| Search selects the corner's replica, 27 C | 1 at tt, ss and ff | 1 | met | A |
-| Search completes, 0 and 70 C | done = 1 everywhere | 1 | met | A |
-| Code latched | tt: 2, 1, 0 at 0, 27, 70 C | | printed | A |
-| VREF settles within 1% | 5.88 ms (ss, 0 C); 1.49 ms at tt, 27 C | at most 5 ms | not met | A |
-| Peak current in calibration (stretch) | 14.1 uA (ff, 27 C); 2.56 uA at tt | at most 2 uA | not met | A |
-| Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | A |
-| Logic bench failures, reset unknowns | 0, 0 | 0 | met | A |
+| VREF after selection, 1.2 V, 27 C | 89.59 (tt), 89.91 (ss), 89.97 (ff) mV | | printed | D |
+| Spread after selection | 0.38 mV | at most 10 mV | met | D |
+| TC, box method, 0 to 70 C | 155.7 ppm/C (ss); 67.7 (tt), 51.4 (ff) | at most 250 ppm/C | met | D |
+| Line sensitivity, 1.0 to 1.8 V, 27 C | 0.922 %/V (ff); 0.900 (tt), 0.874 (ss) | at most 1 %/V | met | D |
+| Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C |
+| Supply current after calibration, tt | 0.55 nA (0.25 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | C |
+| Same with the synthesised cells as transistors, tt (stretch) | 0.90 nA | | printed | C |
+| Whole circuit on pins, tt and every corner | voided at tt and ff (past 30 minutes); works = 0 at ss | 1 | not met | C |
+| Search selects the corner's replica, 27 C, 1.0 to 1.8 V | 1 at ss, 1.0 V; 0 at tt, 1.0 and 1.2 V | 1 | not met | C |
+| VREF settles within 1% | 2.70 ms at ss, 1.0 V, 27 C; 1.25 ms at tt, 27 C for the replica picked | at most 5 ms | not met at every condition | C |
+| Peak current in calibration (stretch) | 24.8 uA at tt, 1.2 V (vb overshoot); 0.96 uA at tt, 1.0 V; 0.55 uA at ss, 1.0 V | at most 2 uA | not met | C |
+| Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | C |
+| Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
-At tt the whole bench gives replica time constants of 0.36, 0.32 and 0.31 ms after the steps into the ss-, tt- and ff-sized replicas, clock edges of 0.39 ns (fast) and 0.46 ns (slow) into kit-cell loads, and rings of 512 and 29 kHz. The startup bench at tt, 27 C completes in 0.81 ms with code 1. doc/whole_tt.png shows vref through the pin-chosen steps and the first 200 us of both clocks from run A. The sensor counts at 27 C, which set the thresholds of rtl/thresholds.svh, are 163 (ss, 1.0 V), 270 (tt, 1.2 V) and 376 (ff, 1.8 V).
+The whole bench at ss, 1.0 V, 0 C (run C) gives replica time constants of 5.3, 4.4 and 4.3 ms after the steps into the ss-, tt- and ff-sized replicas inside 30 ms windows, rings of 198 and 17.3 kHz, and clock edges of 9.8 ns (fast) and 12.5 ns (slow) into the real clock load of the synthesised search. The switch-over excursion at ff, 1.8 V, 70 C is 0.72 mV with the rings held off (doc/notes_switch_glitch.rst). The sensor cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). doc/whole_tt.png is from run A, before the precharge and the real clock loads.
+
+Bench run time on one thread in run C: vref, tc and line under 1 minute each (run D), ripple about 7 minutes, idle about 4 minutes, startup 12 to 30 minutes, whole past 30 minutes at tt and ff. The whole `signoff run` is far over its 100 CPU-minute budget (signoff/pending, simulation_time).
 
 ## Use
 
@@ -50,6 +49,8 @@ Two commands do all the work on a fresh machine with the tools listed below:
 
     make          # the whole circuit at typical (whole bench, tt), then build/plots/whole_tt.png of vref and both clocks
     make test     # leaf netlists, d_cosim library, pytest, then signoff run signoff/cumcornerref.toml
+
+At this commit the whole bench at tt runs past signoff's 30-minute limit, so `make` ends without a plot (signoff/pending, function_typ).
 
 `.ci/run` installs the Python packages of requirements.txt and Debian's make, git and patch, checks that the tools below are present, calls `make test` and prints signoff/pending.
 
@@ -61,7 +62,7 @@ Raw files are read with spicelib's RawRead (cornerref/rawfile.py), which raises 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols. The sensor leaves are typed out by xschem/mksch.py; the ref_core leaves are hand-written. |
+| xschem/ | Leaf schematics and symbols. The sensor leaves are typed out by xschem/mksch.py; the ref_core leaves are hand-written, except precharge.sch, which a script that is not kept typed out once, and which is edited as a schematic since. |
 | spice/ | ref_core, sensor and cumcornerref_analog, hand-written; the leaf netlists are written there by `make netlists` and are not committed |
 | rtl/ | The calibration search, its thresholds, its testbench, the d_cosim wrapper and rtl/cosim.mk |
 | benches/ | One ngspice deck a bench, their Python post scripts, and the idle and logic command benches |
