@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - rst_n released while the plan held osc_en low in RESET: the rings are the logic's only clocks, so the state machine never leaves RESET.
      - fatal
      - osc_en = rst_n AND NOT done, done cleared asynchronously by rst_n. The state machine and the fast counter leave reset through two-flop synchronisers on their own ring clocks.
-     - rtl/calibration_tb.sv (logic bench, rows logic_bench and logic_reset): ring models that run only while osc_en is high, rst_n asserted after every slow edge of a search and after done, each followed by a full search. tests/test_cosim.py runs tests/cases/cosim_check.sp through d_cosim with a second rst_n pulse after done. Met. A startup run with a second rst_n pulse on the transistors is not built yet (pending key restart_bench).
+     - rtl/calibration_tb.sv (logic bench, rows logic_bench and logic_reset): ring models that run only while osc_en is high, rst_n asserted after every slow edge of a search and after done, each followed by a full search. tests/test_cosim.py runs tests/cases/cosim_check.sp through d_cosim with a second rst_n pulse after done. Met. The restart bench (benches/restart.sp) runs the same start-up on the transistors with a second rst_n pulse after done, as rows restart and restart_code at tt. It has not run to completion yet (signoff/pending).
    * - 2
      - ss, 0 C: the lvt at VGS = 0 carries so little current that the replica's own gate capacitance sets its time constant, and a large filter adds to it. Settling misses 5 ms.
      - fatal

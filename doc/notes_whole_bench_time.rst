@@ -71,3 +71,16 @@ The slow ring must give 20 cycles, so the ring window is about 1 ms at tt and
 still breaks the 10-minute rule at every corner, and signoff voids it at
 30 minutes. The remaining lever is the cost of each timepoint in the clock
 loads, not the replica windows.
+
+Clock loads as clock input stages
+---------------------------------
+
+The clock loads were then cut to one whole divider flop a clock and, for the
+other clock pins, the two clock inverters that the kit's dfrtp_1 and dfstp_1
+put behind their CLK pin, merged into one stage of as many fingers as there
+are pins (benches/fixture.spice). A scratch copy of the idle bench at tt,
+1.2 V, 27 C (schematic, first 100 us, 50 us of rings) took 386 s with 32
+whole flops, 172 s with eight devices a pin, 114 s with the merged stages and
+87 s with the former load of one flop and two inverters. In ``signoff run``
+the whole bench still ran past 30 minutes at tt and ff, and finished at ss,
+1.0 V, 0 C, where the rings are slowest.
