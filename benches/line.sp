@@ -10,6 +10,10 @@ xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow 
 xload vref 0 vref_load
 
 * one operating point a supply: a dc sweep carried a false solution from one step to the next
+* res_xhigh_po can solve to hundreds of volts from a cold start, so vddf
+* starts each operating point from the corner's supply
+.nodeset v(xdut.xcore.vddf)={vdd}
+
 .control
 set appendwrite
 set wr_singlescale

@@ -25,16 +25,17 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 |---|---|---|---|---|
 | VREF after selection, 1.2 V, 27 C | 89.59 (tt), 89.91 (ss), 89.97 (ff) mV | | printed | D |
 | Spread after selection | 0.38 mV | at most 10 mV | met | D |
-| TC, box method, 0 to 70 C | 155.7 ppm/C (ss); 67.7 (tt), 51.4 (ff) | at most 250 ppm/C | met | D |
+| TC, box method, 0 to 70 C | 176.7 ppm/C (ss); 77.9 (tt), 56.2 (ff), with the precharge off in ref_core | at most 250 ppm/C | met | D |
 | Line sensitivity, 1.0 to 1.8 V, 27 C | 0.922 %/V (ff); 0.900 (tt), 0.874 (ss) | at most 1 %/V | met | D |
 | Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C |
 | Supply current after calibration, tt | 0.55 nA (0.25 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | C |
-| Same with the synthesised cells as transistors, tt (stretch) | 0.90 nA | | printed | C |
+| Same with the synthesised cells as transistors (stretch) | 0.90 nA (tt), 0.68 nA (ss), 13.6 nA (ff, 1.8 V, 70 C) | | printed | C |
 | Whole circuit on pins, tt and every corner | voided at tt and ff (past 30 minutes); works = 0 at ss | 1 | not met | C |
 | Search selects the corner's replica, 27 C, 1.0 to 1.8 V | 1 at ss, 1.0 V; 0 at tt, 1.0 and 1.2 V | 1 | not met | C |
 | VREF settles within 1% | 2.70 ms at ss, 1.0 V, 27 C; 1.25 ms at tt, 27 C for the replica picked | at most 5 ms | not met at every condition | C |
 | Peak current in calibration (stretch) | 24.8 uA at tt, 1.2 V (vb overshoot); 0.96 uA at tt, 1.0 V; 0.55 uA at ss, 1.0 V | at most 2 uA | not met | C |
 | Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | C |
+| Restart: done and the same code after a second rst_n pulse, tt | 1, 1 (both searches in the vb overshoot mode) | 1 | met | C |
 | Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
