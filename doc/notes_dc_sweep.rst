@@ -13,3 +13,11 @@ Each bench now runs one operating point a temperature or a supply in a loop,
 each solved from the start, and writes the points with wrdata. The same
 corners then give 67, 153 and 51 ppm/C and 0.90, 0.88 and 0.92 %/V at tt, ss
 and ff (signoff sim of tc and line, schematic), smooth to the microvolt.
+
+With the precharge in ref_core, the line bench at tt gave 126 mV at 1.75 V and
+the tc bench at ss gave a box of 94,000 ppm/C (``signoff run``, schematic). At
+those points vddf had solved to 912 V, the false operating point that the
+res_xhigh_po model of the rail filter allows, and the replicas followed it.
+Each operating point now starts vddf from the corner's supply with a nodeset,
+and the same benches give 0.90, 0.87 and 0.92 %/V and 78, 177 and 56 ppm/C at
+tt, ss and ff (signoff sim of line and tc at this state, schematic).
