@@ -36,6 +36,7 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 | Peak current in calibration (stretch) | 24.8 uA at tt, 1.2 V (vb overshoot); 0.96 uA at tt, 1.0 V; 0.55 uA at ss, 1.0 V | at most 2 uA | not met | C |
 | Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | C |
 | Restart: done and the same code after a second rst_n pulse, tt | 1, 1 (both searches in the vb overshoot mode) | 1 | met | C |
+| Restart after done, tt (rows restart, restart_code) | done 1, same code 1, both searches in the vb overshoot mode | 1 | met | C |
 | Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
