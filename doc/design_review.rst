@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss and tt, 0 C: the pair's own time constant makes settling from 0 V take 25.6 ms at ss and 10.9 ms at tt against the held-pin operating point.
      - fatal
      - A precharge of vref and the out nodes while all sel pins are high, cut off at selection.
-     - xschem/precharge.sch in ref_core. Pin-driven scratch start-ups settle at 1.45 ms at ss and tt, 0 C for the right replica, and 30 seeds keep the level at selection within +0.08 to +1.60 mV at ss, 1.0 V and +0.10 to +2.23 mV at tt (doc/notes_precharge.rst). Row settle: see signoff/pending for the conditions still missed.
+     - xschem/precharge.sch in ref_core. Pin-driven scratch start-ups settle at 1.45 ms at ss and tt, 0 C for the right replica, and 30 seeds keep the level at selection within +0.08 to +1.60 mV at ss, 1.0 V and +0.10 to +2.23 mV at tt (doc/notes_precharge.rst). In the signoff run of this state (run C of the README, schematic) settle_ms is 0.8 to 3.0 ms at 27 and 70 C for the replica that the search picked, and at ss, 0 C the run ends 0.36 mV from the operating point, so no figure is given there. Row settle is listed in signoff/pending.
    * - 19
      - ss, 0 C: each replica's stack node restores through body effect with a 30 ms time constant and leaves a 0.65 to 1 mV tail at 5 ms.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss, 0 C: the whole bench's 3 ms windows are shorter than five time constants, and at ff the step into the ss-sized replica leaves the band by 1.47 mV.
      - serious
      - Windows of at least five time constants and the switch-over glitch fixed at its cause.
-     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). Row function: see signoff/pending.
+     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). In run C the whole bench ran past 30 minutes at tt and ff, and at ss it gave works = 0 (edges of 9.8 and 12.5 ns into the real clock load, and the merged window held by the precharge). Rows function and function_typ are listed in signoff/pending.
    * - 24
      - Line sensitivity is 0.92 %/V at ff, 27 C and 1.00 %/V at ff, 70 C on the schematic.
      - moderate
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ff, 1.8 V, 70 C: the idle figure takes the logic's leakage from the typical Liberty, while the cells and six minimum-length inverters draw 16 to 17 nA there.
      - moderate
      - Longer channels in the always-on inverters and the idle figure at every corner.
-     - The replica and tgate inverters are at L = 0.5 um, which cut a pfet's leakage at ff, 70 C from 1.65 nA to 2.2 pA (doc/notes_always_on_inverters.rst). The idle bench prints idd_corner_na at every corner with the synthesised cells simulated as transistors (flow/logic_spice.py), as the stretch row idle_corner.
+     - The replica and tgate inverters are at L = 0.5 um, which cut a pfet's leakage at ff, 70 C from 1.65 nA to 2.2 pA (doc/notes_always_on_inverters.rst). The idle bench prints idd_corner_na at every corner with the synthesised cells simulated as transistors (flow/logic_spice.py), as the stretch row idle_corner: 0.90 nA at tt, 0.68 nA at ss and 13.6 nA at ff, 1.8 V, 70 C in run C, against 0.55 nA for the row at tt.
    * - 28
      - A fresh clone cannot run make pair-sweep, because the deck includes a corner file that nothing writes.
      - moderate
