@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ff, 1.8 V, 70 C: the starving current rises tens of times from ss cold to ff hot, so the peak current during calibration can break 2 uA, and the logic's own switching was not counted.
      - moderate
      - osc_bias bounds the fast ring's top frequency. peak_ua is the transistors' largest 1 us average.
-     - startup bench prints peak_ua: 14.1 uA at ff, 27 C against the 2 uA stretch limit, from crossbar current in the ring's restoring inverters (doc/notes_clock_edges.rst). The Liberty estimate of the logic's switching is not added yet (pending key peak_logic_estimate).
+     - startup bench prints peak_ua, now integrated on the simulator's own time points (finding 22): 0.35 to 2.0 uA at ss, 0.96 uA at tt, 1.0 V, and 24.8 uA at tt, 1.2 V and 43.2 uA at ff, 70 C in run C, where the vb overshoot runs both rings at their unstarved speed and the precharge draws microamps (doc/notes_vb_overshoot.rst, doc/notes_precharge.rst). The Liberty estimate of the logic's switching is not added yet (pending key peak_logic_estimate).
    * - 12
      - ss, 1.0 V, 0 C: the kit cells of the search run at 1.0 V, far below any Liberty corner, while the fast ring does not slow with them. The counter can miss fast cycles.
      - serious
