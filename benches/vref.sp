@@ -15,6 +15,9 @@ xfix_off vdd 0 fix_osc_en fix_clk_fast fix_clk_slow sensor_off
 xfixed vdd 0 vref_fixed fix_en_ss fix_en_tt fix_en_ff fix_sel_ss fix_sel_tt fix_sel_ff fix_osc_en fix_clk_fast fix_clk_slow cumcornerref_analog
 xfix_load vref_fixed 0 vref_load
 
+* the rail filter's res_xhigh_po string can find a false operating point far above the rail
+.nodeset v(xdut.xcore.vddf)={vdd} v(xfixed.xcore.vddf)={vdd}
+
 .control
 op
 let vref_mv = v(vref) * 1000
