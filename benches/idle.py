@@ -34,6 +34,16 @@ for name in CODE_NAMES:
     sources.append(f"vsel_{name} sel_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(200e-6)))
 
 pins = ["osc_en"] + [f"{kind}_{name}" for name in CODE_NAMES for kind in ("en", "sel")]
+def simulate(name, text):
+    """write a deck into the run folder and run ngspice on it, failing on any error"""
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.ngspice.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+        raise SystemExit(f"ngspice failed on the {name} deck, see {log}")
+
+
 deck = f"""idle: supply current after calibration, code {setting['replica']}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -60,11 +70,7 @@ write idle.raw i(vmeter) v(vref) v(clk_fast) v(clk_slow)
 .endc
 .end
 """
-(folder / "idle.sp").write_text(deck)
-run = subprocess.run(["ngspice", "-b", "idle.sp"], cwd=folder, capture_output=True, text=True)
-(folder / "idle.ngspice.log").write_text(run.stdout + run.stderr)
-if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-    raise SystemExit(f"ngspice failed on the idle deck, see {folder / 'idle.ngspice.log'}")
+simulate("idle", deck)
 require_transistors(folder, ["ref_core", "sensor"])
 
 traces = read_raw(folder / "idle.raw", ["i(vmeter)", "v(clk_fast)", "v(clk_slow)"])
@@ -103,11 +109,7 @@ write idle_logic.raw i(vlogic)
 .endc
 .end
 """
-(folder / "idle_logic.sp").write_text(logic_deck)
-run = subprocess.run(["ngspice", "-b", "idle_logic.sp"], cwd=folder, capture_output=True, text=True)
-(folder / "idle_logic.ngspice.log").write_text(run.stdout + run.stderr)
-if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-    raise SystemExit(f"ngspice failed on the logic deck, see {folder / 'idle_logic.ngspice.log'}")
+simulate("idle_logic", logic_deck)
 logic_traces = read_raw(folder / "idle_logic.raw", ["i(vlogic)"])
 logic_cells = -window_mean(logic_traces["axis"], logic_traces["i(vlogic)"], 20e-6, 40e-6)
 
