@@ -21,3 +21,12 @@ res_xhigh_po model of the rail filter allows, and the replicas followed it.
 Each operating point now starts vddf from the corner's supply with a nodeset,
 and the same benches give 0.90, 0.87 and 0.92 %/V and 78, 177 and 56 ppm/C at
 tt, ss and ff (signoff sim of line and tc at this state, schematic).
+
+The vref bench's mismatch run at ff, 1.2 V, 27 C (``signoff sim
+signoff/cumcornerref.toml vref --corner ff --samples 30``, schematic) lost
+sample 21 the same way. Its operating point stopped with "out of range for ^"
+in the third segment of the rail filter of the bench's second, tt-sized copy,
+so the run gave 29 values and the row no figure. The vref bench now starts both
+copies' vddf from the supply with a nodeset, and all 30 samples at ss and ff
+are measured. The same run at tt then lost sample 29 in a resistor of
+osc_bias's string, which floats while the sensor is off.

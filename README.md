@@ -19,7 +19,7 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` on the sources of this commit, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` on the sources of this commit, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
 
 | Row | Figure (worst) | Limit | Status | Run |
 |---|---|---|---|---|
@@ -35,6 +35,7 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 | VREF settles within 1% | 2.70 ms at ss, 1.0 V, 27 C; 1.25 ms at tt, 27 C for the replica picked | at most 5 ms | not met at every condition | C |
 | Peak current in calibration (stretch) | 24.8 uA at tt, 1.2 V (vb overshoot); 0.96 uA at tt, 1.0 V; 0.55 uA at ss, 1.0 V | at most 2 uA | not met | C |
 | Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | C |
+| Same at ss and ff, 1.2 V, 27 C, 30 samples each, every sample measured | 0.40 mV (ss, 89.04 to 90.62 mV), 0.31 mV (ff, 89.35 to 90.77 mV) | at most 5 mV | met | E |
 | Restart: done and the same code after a second rst_n pulse, tt | 1, 1 (both searches in the vb overshoot mode) | 1 | met | C |
 | Restart after done, tt (rows restart, restart_code) | done 1, same code 1, both searches in the vb overshoot mode | 1 | met | C |
 | Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
