@@ -106,26 +106,51 @@ def bias():
     s = Sch()
     for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "osc_en"), ("opin", "vb")]):
         s.pin(k, n, -200, -200 + 40 * i)
-    s.text("subthreshold beta multiplier, i = n ut ln4 / r, about 5 na", 200, 40)
+
+    def lvt_pfet(*args, **kwargs):
+        first = len(s.lines)
+        s.mos(*args, **kwargs)
+        s.lines[first] = s.lines[first].replace("/pfet_01v8.sym", "/pfet_01v8_lvt.sym")
+
+    s.text("beta multiplier core, i = n ut ln4 / r, about 5 na", 200, 40)
     s.mos("Mi1", "pfet_01v8", "en_b", "osc_en", "vdd", "vdd", 0.42, 0.15, "enable inverter")
     s.mos("Mi2", "nfet_01v8", "en_b", "osc_en", "vss", "vss", 0.42, 0.15)
-    s.mos("M1", "nfet_01v8", "vb", "vb", "vss", "vss", 10, 20, "diode, four starving devices")
+    s.mos("M1", "nfet_01v8", "vbc", "vbc", "vss", "vss", 1, 20, "small core settles in microseconds")
     for i, tag in enumerate("abcd"):
-        s.mos(f"M2{tag}", "nfet_01v8", "nb", "vb", "ns", "vss", 10, 20, "4x m1 for ln4" if i == 0 else None)
+        s.mos(f"M2{tag}", "nfet_01v8", "nb", "vbc", "ns", "vss", 1, 20, "4x m1 for ln4" if i == 0 else None)
     for i in range(1, 13):
         s.res(f"R{i}", "res_xhigh_po_0p35", "ns" if i == 1 else f"r{i - 1}", "vss" if i == 12 else f"r{i}", "vss", 100,
               "12 x 100 um, about 9 Mohm" if i == 1 else None)
-    s.mos("Mp1", "pfet_01v8", "vb", "nb", "vdd", "vdd", 2, 4, "1:1 mirror")
-    s.mos("Mp2", "pfet_01v8", "nb", "nb", "vdd", "vdd", 2, 4)
-    s.mos("Moff1", "pfet_01v8", "nb", "osc_en", "vdd", "vdd", 0.42, 0.15, "off: mirror gate to vdd")
-    s.mos("Moff2", "nfet_01v8", "vb", "en_b", "vss", "vss", 0.42, 0.15, "off: vb to vss")
-    s.text("start-up: st is high until vb nears its level", 200, 1040)
-    s.mos("Ms1", "pfet_01v8", "pd", "en_b", "vdd", "vdd", 0.42, 0.15, "detector supply, on with osc_en")
-    s.mos("Ms2", "pfet_01v8", "pm", "vss", "pd", "vdd", 0.42, 20, "weak pull-up, two in series")
-    s.mos("Ms3", "pfet_01v8", "st", "vss", "pm", "vdd", 0.42, 20)
-    s.mos("Ms4", "nfet_01v8", "st", "vb", "vss", "vss", 40, 1, "80x m1's density, trips below vb")
-    s.mos("Ms5", "nfet_01v8", "st", "en_b", "vss", "vss", 0.42, 0.15, "st low when off")
-    s.mos("Ms6", "nfet_01v8", "nb", "st", "vss", "vss", 0.42, 4, "start-up pull on the mirror gate")
+    lvt_pfet("Mp1", "pfet_01v8_lvt", "vbc", "nb", "vdd", "vdd", 2, 4, "lvt keeps headroom at ss, 1.0 V")
+    lvt_pfet("Mp2", "pfet_01v8_lvt", "nb", "nb", "vdd", "vdd", 2, 4)
+
+    s.text("output: three copies into four diodes of 10 / 20 um", 200, 640)
+    for i, tag in enumerate("abc"):
+        lvt_pfet(f"Mp3{tag}", "pfet_01v8_lvt", "vb", "nb", "vdd", "vdd", 2, 4,
+                 "3:4 matches vb of the single-diode bias" if i == 0 else None)
+    for i, tag in enumerate("abcd"):
+        s.mos(f"Mo{tag}", "nfet_01v8", "vb", "vb", "vss", "vss", 10, 20, "sets vb" if i == 0 else None)
+
+    s.text("off: every node held", 200, 1040)
+    s.mos("Moff1", "pfet_01v8", "nb", "osc_en", "vdd", "vdd", 0.42, 0.15, "mirror gate to vdd")
+    s.mos("Moff2", "nfet_01v8", "vb", "en_b", "vss", "vss", 0.42, 0.15, "vb to vss")
+    s.mos("Moff3", "nfet_01v8", "vbc", "en_b", "vss", "vss", 0.42, 0.15, "core gate to vss")
+
+    s.text("start-up latch: st is set while off and cleared once vb is near its level", 200, 1240)
+    s.mos("Mpre", "pfet_01v8", "st", "osc_en", "vdd", "vdd", 0.42, 0.15, "sets st while off")
+    s.mos("Mip", "pfet_01v8", "stb", "st", "vdd", "vdd", 0.42, 1)
+    s.mos("Min", "nfet_01v8", "stb", "st", "vss", "vss", 0.42, 1)
+    lvt_pfet("Mkc", "pfet_01v8_lvt", "kp", "nb", "vdd", "vdd", 1, 8, "keeper, 1/4 of the mirror current")
+    s.mos("Mks", "pfet_01v8", "st", "stb", "kp", "vdd", 0.42, 0.5, "keeper off once cleared")
+    s.mos("Mdet", "nfet_01v8", "st", "vb", "vss", "vss", 20, 5, "clears st below the momentary level of vb")
+    s.mos("Mh", "nfet_01v8", "st", "stb", "vss", "vss", 0.42, 0.5, "holds st low")
+
+    s.text("start pull on the mirror gate, limited by 16 long devices that are always on", 200, 1640)
+    s.mos("Msw", "nfet_01v8", "nb", "osc_en", "pa", "vss", 0.42, 0.5)
+    s.mos("Mst", "nfet_01v8", "pa", "st", "pb", "vss", 0.42, 0.5)
+    for i in range(1, 17):
+        s.mos(f"Msl{i}", "nfet_01v8", "pb" if i == 1 else f"q{i - 1}", "vdd", "vss" if i == 16 else f"q{i}", "vss", 0.42, 8,
+              "keeps every node of the stack tied" if i == 1 else None)
     return s
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ C {iopin.sym} -200 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -160 0 0 {name=p7 lab=vss}
 C {ipin.sym} -200 -120 0 0 {name=p8 lab=osc_en}
 C {opin.sym} -200 -80 0 0 {name=p9 lab=vb}
-T {subthreshold beta multiplier, i = n ut ln4 / r, about 5 na} 200 40 0 0 0.3 0.3 {}
+T {beta multiplier core, i = n ut ln4 / r, about 5 na} 200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=Mi1
 W=0.42
 L=0.15
@@ -49,34 +49,34 @@ C {lab_pin.sym} 480 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sig_type=std_logic lab=osc_en}
 C {lab_pin.sym} 480 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M1
-W=10
+W=1
 L=20
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 740 130 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 100 0 0 {name=l11 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 700 100 0 0 {name=l11 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 740 100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {diode, four starving devices} 660 140 0 0 0.2 0.2 {}
+T {small core settles in microseconds} 660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M2a
-W=10
+W=1
 L=20
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -85,18 +85,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 70 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 130 0 0 {name=l14 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 960 100 0 0 {name=l15 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 960 100 0 0 {name=l15 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {4x m1 for ln4} 920 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=M2b
-W=10
+W=1
 L=20
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -105,17 +105,17 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1260 70 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 130 0 0 {name=l18 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1220 100 0 0 {name=l19 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1220 100 0 0 {name=l19 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M2c
-W=10
+W=1
 L=20
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -124,17 +124,17 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 70 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1520 130 0 0 {name=l22 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1480 100 0 0 {name=l23 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1480 100 0 0 {name=l23 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=M2d
-W=10
+W=1
 L=20
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -143,7 +143,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 70 0 0 {name=l25 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1780 130 0 0 {name=l26 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1740 100 0 0 {name=l27 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1740 100 0 0 {name=l27 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1780 100 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2020 100 0 0 {name=R1
 L=100
@@ -254,7 +254,7 @@ mult=1
 C {lab_pin.sym} 720 470 0 0 {name=l62 sig_type=std_logic lab=r11}
 C {lab_pin.sym} 720 530 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 500 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=Mp1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 500 0 0 {name=Mp1
 W=2
 L=4
 nf=1
@@ -266,15 +266,15 @@ ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 530 0 0 {name=l65 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1000 530 0 0 {name=l65 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1000 470 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 500 0 0 {name=l67 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 500 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {1:1 mirror} 920 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 500 0 0 {name=Mp2
+T {lvt keeps headroom at ss, 1.0 V} 920 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 500 0 0 {name=Mp2
 W=2
 L=4
 nf=1
@@ -286,158 +286,175 @@ ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 530 0 0 {name=l69 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 470 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 500 0 0 {name=l71 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 500 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=Moff1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 530 0 0 {name=l73 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1520 470 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 500 0 0 {name=l75 sig_type=std_logic lab=osc_en}
-C {lab_pin.sym} 1520 500 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {off: mirror gate to vdd} 1440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 500 0 0 {name=Moff2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 470 0 0 {name=l77 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1780 530 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 500 0 0 {name=l79 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1780 500 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {off: vb to vss} 1700 540 0 0 0.2 0.2 {}
-T {start-up: st is high until vb nears its level} 200 1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 500 0 0 {name=Ms1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2040 530 0 0 {name=l81 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2040 470 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 500 0 0 {name=l83 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 2040 500 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {detector supply, on with osc_en} 1960 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=Ms2
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 730 0 0 {name=l85 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 220 670 0 0 {name=l86 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 180 700 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 700 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {weak pull-up, two in series} 140 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=Ms3
-W=0.42
-L=20
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 730 0 0 {name=l89 sig_type=std_logic lab=st}
-C {lab_pin.sym} 480 670 0 0 {name=l90 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 440 700 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 700 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=Ms4
-W=40
-L=1
-nf=1
-mult=1
-ad=11.6
-pd=80.58
-as=11.6
-ps=80.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 670 0 0 {name=l93 sig_type=std_logic lab=st}
-C {lab_pin.sym} 740 730 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 700 0 0 {name=l95 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 740 700 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {80x m1's density, trips below vb} 660 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=Ms5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 670 0 0 {name=l97 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1000 730 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 960 700 0 0 {name=l99 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1000 700 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {st low when off} 920 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 700 0 0 {name=Ms6
-W=0.42
+T {output: three copies into four diodes of 10 / 20 um} 200 640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=Mp3a
+W=2
 L=4
 nf=1
 mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 530 0 0 {name=l73 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1520 470 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 500 0 0 {name=l75 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1520 500 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {3:4 matches vb of the single-diode bias} 1440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 500 0 0 {name=Mp3b
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 530 0 0 {name=l77 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1780 470 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1740 500 0 0 {name=l79 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1780 500 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 500 0 0 {name=Mp3c
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 530 0 0 {name=l81 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2040 470 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 500 0 0 {name=l83 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2040 500 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=Moa
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 670 0 0 {name=l85 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 220 730 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 700 0 0 {name=l87 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 220 700 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {sets vb} 140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 700 0 0 {name=Mob
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 480 670 0 0 {name=l89 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 480 730 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 700 0 0 {name=l91 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 480 700 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=Moc
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 670 0 0 {name=l93 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 740 730 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 700 0 0 {name=l95 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 740 700 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=Mod
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 670 0 0 {name=l97 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1000 730 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 700 0 0 {name=l99 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1000 700 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {off: every node held} 200 1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=Moff1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 730 0 0 {name=l101 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1260 670 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 700 0 0 {name=l103 sig_type=std_logic lab=osc_en}
+C {lab_pin.sym} 1260 700 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {mirror gate to vdd} 1180 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=Moff2
+W=0.42
+L=0.15
+nf=1
+mult=1
 ad=0.1218
 pd=1.42
 as=0.1218
@@ -448,8 +465,511 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 670 0 0 {name=l101 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1260 730 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 700 0 0 {name=l103 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1260 700 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {start-up pull on the mirror gate} 1180 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 670 0 0 {name=l105 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1520 730 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 700 0 0 {name=l107 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1520 700 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {vb to vss} 1440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 700 0 0 {name=Moff3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 670 0 0 {name=l109 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1780 730 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 700 0 0 {name=l111 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1780 700 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {core gate to vss} 1700 740 0 0 0.2 0.2 {}
+T {start-up latch: st is set while off and cleared once vb is near its level} 200 1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 700 0 0 {name=Mpre
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 730 0 0 {name=l113 sig_type=std_logic lab=st}
+C {lab_pin.sym} 2040 670 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 700 0 0 {name=l115 sig_type=std_logic lab=osc_en}
+C {lab_pin.sym} 2040 700 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {sets st while off} 1960 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=Mip
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 930 0 0 {name=l117 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 220 870 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 900 0 0 {name=l119 sig_type=std_logic lab=st}
+C {lab_pin.sym} 220 900 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=Min
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 480 870 0 0 {name=l121 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 480 930 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 900 0 0 {name=l123 sig_type=std_logic lab=st}
+C {lab_pin.sym} 480 900 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 900 0 0 {name=Mkc
+W=1
+L=8
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 740 930 0 0 {name=l125 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 740 870 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 900 0 0 {name=l127 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 740 900 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {keeper, 1/4 of the mirror current} 660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 900 0 0 {name=Mks
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 930 0 0 {name=l129 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1000 870 0 0 {name=l130 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 960 900 0 0 {name=l131 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 1000 900 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {keeper off once cleared} 920 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=Mdet
+W=20
+L=5
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 870 0 0 {name=l133 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1260 930 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 900 0 0 {name=l135 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1260 900 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {clears st below the momentary level of vb} 1180 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=Mh
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 870 0 0 {name=l137 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1520 930 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 900 0 0 {name=l139 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 1520 900 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {holds st low} 1440 940 0 0 0.2 0.2 {}
+T {start pull on the mirror gate, limited by 16 long devices that are always on} 200 1640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 900 0 0 {name=Msw
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 870 0 0 {name=l141 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1780 930 0 0 {name=l142 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1740 900 0 0 {name=l143 sig_type=std_logic lab=osc_en}
+C {lab_pin.sym} 1780 900 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 900 0 0 {name=Mst
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 870 0 0 {name=l145 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 2040 930 0 0 {name=l146 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2000 900 0 0 {name=l147 sig_type=std_logic lab=st}
+C {lab_pin.sym} 2040 900 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=Msl1
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1070 0 0 {name=l149 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 220 1130 0 0 {name=l150 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 180 1100 0 0 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1100 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {keeps every node of the stack tied} 140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1100 0 0 {name=Msl2
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 480 1070 0 0 {name=l153 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 480 1130 0 0 {name=l154 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 440 1100 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1100 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=Msl3
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1070 0 0 {name=l157 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 740 1130 0 0 {name=l158 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 700 1100 0 0 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1100 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1100 0 0 {name=Msl4
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1070 0 0 {name=l161 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1000 1130 0 0 {name=l162 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 960 1100 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1100 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1100 0 0 {name=Msl5
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1070 0 0 {name=l165 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 1260 1130 0 0 {name=l166 sig_type=std_logic lab=q5}
+C {lab_pin.sym} 1220 1100 0 0 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1100 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=Msl6
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1070 0 0 {name=l169 sig_type=std_logic lab=q5}
+C {lab_pin.sym} 1520 1130 0 0 {name=l170 sig_type=std_logic lab=q6}
+C {lab_pin.sym} 1480 1100 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1100 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1100 0 0 {name=Msl7
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1070 0 0 {name=l173 sig_type=std_logic lab=q6}
+C {lab_pin.sym} 1780 1130 0 0 {name=l174 sig_type=std_logic lab=q7}
+C {lab_pin.sym} 1740 1100 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1100 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1100 0 0 {name=Msl8
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 1070 0 0 {name=l177 sig_type=std_logic lab=q7}
+C {lab_pin.sym} 2040 1130 0 0 {name=l178 sig_type=std_logic lab=q8}
+C {lab_pin.sym} 2000 1100 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 1100 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=Msl9
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1270 0 0 {name=l181 sig_type=std_logic lab=q8}
+C {lab_pin.sym} 220 1330 0 0 {name=l182 sig_type=std_logic lab=q9}
+C {lab_pin.sym} 180 1300 0 0 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1300 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1300 0 0 {name=Msl10
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 480 1270 0 0 {name=l185 sig_type=std_logic lab=q9}
+C {lab_pin.sym} 480 1330 0 0 {name=l186 sig_type=std_logic lab=q10}
+C {lab_pin.sym} 440 1300 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1300 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=Msl11
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1270 0 0 {name=l189 sig_type=std_logic lab=q10}
+C {lab_pin.sym} 740 1330 0 0 {name=l190 sig_type=std_logic lab=q11}
+C {lab_pin.sym} 700 1300 0 0 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1300 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1300 0 0 {name=Msl12
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1270 0 0 {name=l193 sig_type=std_logic lab=q11}
+C {lab_pin.sym} 1000 1330 0 0 {name=l194 sig_type=std_logic lab=q12}
+C {lab_pin.sym} 960 1300 0 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1300 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=Msl13
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1270 0 0 {name=l197 sig_type=std_logic lab=q12}
+C {lab_pin.sym} 1260 1330 0 0 {name=l198 sig_type=std_logic lab=q13}
+C {lab_pin.sym} 1220 1300 0 0 {name=l199 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1300 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=Msl14
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1270 0 0 {name=l201 sig_type=std_logic lab=q13}
+C {lab_pin.sym} 1520 1330 0 0 {name=l202 sig_type=std_logic lab=q14}
+C {lab_pin.sym} 1480 1300 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1300 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=Msl15
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1270 0 0 {name=l205 sig_type=std_logic lab=q14}
+C {lab_pin.sym} 1780 1330 0 0 {name=l206 sig_type=std_logic lab=q15}
+C {lab_pin.sym} 1740 1300 0 0 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1300 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1300 0 0 {name=Msl16
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 1270 0 0 {name=l209 sig_type=std_logic lab=q15}
+C {lab_pin.sym} 2040 1330 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1300 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 1300 0 0 {name=l212 sig_type=std_logic lab=vss}
