@@ -16,13 +16,15 @@ Cause
 
 The single-diode bias put every large gate on vb. The bias diode (10/20 um),
 the four ln 4 devices of the beta multiplier (40/20 um) and the ten starving
-devices of the rings add up to about 1500 um2 of L = 20 um gate, all charged
-by the 5 nA core current. The small-signal time constant of that node is
-estimated at over 100 us from the gate area and the diode's transconductance, so the start-up detector had to pull the mirror gate hard to
-reach the level in time. Its pull on the mirror gate was a plain nfet with no
-current limit, and it stayed on until vb tripped it, so vb ran past its level
-with microamps of charge current. At 1.8 V the detector did not turn off at
-all. Its weak pull-up kept st near 0.45 V, which drew about 0.3 uA and lifted the settled vb by 24 to 33 mV.
+devices of the rings add up to about 1500 um2 of L = 20 um gate, all charged by
+the 5 nA core current. The small-signal time constant of that node is estimated
+at over 100 us from the gate area and the diode's transconductance, so the
+start-up detector had to pull the mirror gate hard to reach the level in time.
+Its pull on the mirror gate was a plain nfet with no current limit, and it
+stayed on until vb tripped it, so vb ran past its level with microamps of
+charge current. At 1.8 V the detector did not turn off at all. Its weak pull-up
+kept st near 0.45 V, which drew about 0.3 uA and lifted the settled vb by 24 to
+33 mV.
 
 A first attempt limited the start pull with a res_xhigh_po string. In the
 scratch transients at ss, 1.0 V, 0 C with ``reltol=1e-3`` the core's own
