@@ -2,16 +2,19 @@ whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor en
 .include benches/fixture.spice
 .include spice/cumcornerref_analog.spice
 
-* the slow ring needs 1.5 ms for 20 cycles at ss, 1.0 V, 0 C
-.param ring_stop = {replica == 0 ? 1.55m : 1.05m}
+* ring window: about 20 slow-ring cycles, 1.5 ms at ss, 1.0 V, 0 C and 0.8 ms at the
+* faster corners; every fast-ring cycle in it costs seconds of CPU
+.param ring_stop = {replica == 0 ? 1.55m : 0.85m}
 
-* each replica window is 30 ms, six of the longest time constant (4.9 ms at ss, 0 C),
-* and the run ends at 151.6 ms
-.param w1 = 1.6m
-.param w2 = 31.6m
-.param w3 = 61.6m
-.param w4 = 91.6m
-.param w5 = 121.6m
+* replica windows of at least five time constants of the corner's replicas (5.3 ms at
+* ss, 0 C; under 2.1 ms at tt and ff); whole_post.py holds the same table
+.param window = {replica == 0 ? 30m : replica == 1 ? 12m : 8m}
+.param w1 = {ring_stop + 50u}
+.param w2 = {w1 + window}
+.param w3 = {w1 + 2 * window}
+.param w4 = {w1 + 3 * window}
+.param w5 = {w1 + 4 * window}
+.param stop = {w1 + 5 * window}
 .param overlap = 10u
 .param edge = 1n
 
@@ -46,10 +49,12 @@ xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
 * the ring edges hold the step far below 50 us while osc_en is high, so the step limit only
 * acts on the replica windows; the dividers show whether the idle flops stay quiet there
+.tran 1n {stop} 0 50u
+
 .control
 option reltol=1e-3
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
-tran 1n 151.6m 0 50u
+run
 write whole.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
 .endc
 .end

@@ -20,14 +20,10 @@ from cornerref import (
 )
 
 CLAMP_DELAY = 20e-6
-# window name, switch time, end of window
-WINDOWS = [
-    ("ss", 1.6e-3, 31.6e-3),
-    ("tt", 31.6e-3, 61.6e-3),
-    ("ff", 61.6e-3, 91.6e-3),
-    ("merged", 91.6e-3, 121.6e-3),
-    ("alone", 121.6e-3, 151.6e-3),
-]
+# ring stop and replica window by the corner's replica, as in whole.sp
+RING_STOP = {0: 1.55e-3, 1: 0.85e-3, 2: 0.85e-3}
+WINDOW = {0: 30e-3, 1: 12e-3, 2: 8e-3}
+WINDOW_NAMES = ("ss", "tt", "ff", "merged", "alone")
 SETTLED_BEFORE_END = 1.0e-3
 TAUS_PER_WINDOW = 5
 MIN_CYCLES = 20
@@ -40,7 +36,12 @@ MIN_HIGH_PULSE = 1.158e-9
 MIN_LOW_PULSE = 2.117e-9
 
 folder = run_folder()
-vdd = corner()["vdd"]
+vdd, replica = corner()["vdd"], corner()["replica"]
+if replica not in WINDOW:
+    raise SystemExit(f"no whole-bench windows for replica {replica}")
+first = RING_STOP[replica] + 50e-6
+WINDOWS = [(name, first + index * WINDOW[replica], first + (index + 1) * WINDOW[replica])
+           for index, name in enumerate(WINDOW_NAMES)]
 require_transistors(folder, ["ref_core", "sensor"])
 names = ["v(vref)", "v(clk_fast)", "v(clk_slow)", "v(osc_en)", "v(div_fast)", "v(div_slow)"]
 traces = read_raw(folder / "whole.raw", names)
