@@ -78,3 +78,36 @@ schematic), because the bias follows the lvt zero-VGS current. The hot figure
 breaks the 2 uA peak row while the search runs. A current limit in the
 mirror supply (M9 long and narrow) is the next step, and it leaves the level
 unchanged because the level does not depend on the bias current.
+
+Re-entry dip
+------------
+
+When all three sel pins go high again with VREF settled (the merged window of
+the whole bench, or a second rst_n pulse), the output node starts at vss,
+where M20 holds it while the cell is disabled. It carries the gate of M13 and
+the source of the 2100 um M15, several picofarads against the 1 pF filter, so
+M22 closes onto it and VREF shares its charge. The output then overshoots on
+its way up and carries VREF with it.
+
+A scratch deck of ref_core with pin drivers at ss, 1.0 V, 0 C (schematic)
+repeats the whole bench's figures. From the ff-sized replica (71.8 mV) with
+the tt-sized one added (74.8 mV), VREF fell to 58.1 mV 0.4 us after the last
+sel pin rose, rose to 94.0 mV at 15 us and settled at 89.4 mV. The whole
+bench at tt, 1.2 V, 27 C (``signoff sim``, schematic) gives an excursion of
+15.5 mV in the same window, and 13.7 mV at ss, 1.0 V, 0 C. The limit is
+1 mV.
+
+With the switches held open in the same deck, the output overshoots to
+106 mV at 11.6 us and stays within 1 mV of its level (89.5 mV) after 15.5 us
+and within 0.3 mV after 220 us at ss, 1.0 V, 0 C. At ff, 1.8 V, 70 C it is
+within 0.3 mV of its level (137.4 mV) after 2.3 us. Closing the switches only
+after the output has settled removes the dip, and the settling time follows
+the bias current, so a delay drawn from the same mirror tracks it.
+
+A delay made by a mirror leg charging a small gate does not work as it
+stands. The mirror starts with its bias node at vss, so every leg carries far
+more than its share for the first microsecond, and a 0.42/1 um leg into
+about 20 fF tripped 0.4 us after enable at ss, 1.0 V, 0 C. A detector of the
+output level, an nfet_01v8_lvt with its gate on the output against a
+0.42/8 um mirror leg, did not trip at 40, 80 or 120 um. Neither is in the
+schematic, and the re-entry dip remains open.

@@ -84,3 +84,93 @@ whole flops, 172 s with eight devices a pin, 114 s with the merged stages and
 87 s with the former load of one flop and two inverters. In ``signoff run``
 the whole bench still ran past 30 minutes at tt and ff, and finished at ss,
 1.0 V, 0 C, where the rings are slowest.
+
+Windows by corner
+-----------------
+
+The ring window and the replica windows now follow the corner's ``replica``
+parameter, and benches/whole_post.py holds the same table. The ring window
+ends at 1.55 ms at ss and at 0.85 ms at tt and ff, and the five replica windows
+are 30 ms at ss, 12 ms at tt and 8 ms at ff. The checks are unchanged.
+
+With these windows ``signoff sim signoff/cumcornerref.toml whole --corner tt
+--samples 0`` (schematic, 1.2 V, 27 C) finished in 27 minutes on one thread,
+against a time-out before. The ring window held 407 fast-ring and 23 slow-ring
+cycles at 509 and 28.8 kHz, and the replica time constants were 0.31 to
+0.33 ms, so 3 ms windows would do at tt. At ss, 1.0 V, 0 C the windows are
+those of the former bench, and a copy of the netlist with the ss models took
+23.5 minutes (1412 s) of CPU. Neither run meets the 10-minute rule, because
+the ring window costs nearly all of it.
+
+Tolerances against the ring window
+----------------------------------
+
+Every figure below is CPU time of one ngspice thread on a copy of the bench's
+netlist at tt, 1.2 V and 27 C (schematic), stopped at 100 us, so the rings run
+for 50 us. The reference run takes 5485 timepoints, 1718 of them rejected, and
+about seven Newton iterations a timepoint. The fast ring runs at 2.28 us a
+cycle, about 190 accepted timepoints and 3.5 s of CPU a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to reltol = 1e-3
+     - CPU time
+     - Fast period
+     - Result
+   * - none
+     - 80 s
+     - 2.28 us
+     - reference
+   * - vntol = 1e-5
+     - 69 s
+     - 2.27 us
+     - no gain
+   * - vntol = 1e-4
+     - 89 s
+     - 2.27 us
+     - no gain
+   * - abstol = 1e-10
+     - 76 s
+     - not measured
+     - no gain
+   * - abstol = 1e-9, vntol = 1e-4
+     - 54 s
+     - 3.75 us
+     - wrong, the starved stages run on nanoamps
+   * - chgtol = 1e-13
+     - 35 s
+     - 2.81 us
+     - wrong, 198 ns clock edges
+   * - method = gear
+     - 84 s
+     - 2.31 us
+     - no gain
+   * - method = gear, trtol = 7
+     - 55 s
+     - 2.56 us
+     - wrong, 3 ns clock edges
+   * - xmu = 0.4 and 0.25
+     - 86 s and 77 s
+     - 2.39 and 2.52 us
+     - no gain
+
+A 70 us copy took 34 s with the whole circuit, 26 s without ref_core and 18 s
+without the clock loads, so the sensor and its loads carry the cost and no
+tolerance that keeps the ring right lowers it. The 20 slow-ring cycles need
+about 300 fast-ring cycles at tt, so the ring window alone costs about 18
+minutes of CPU there with today's rings.
+
+At ff, 1.8 V, 70 C the same copy stopped at 56 us took 16 s, and stopped at
+80 us it had not finished after 7.5 minutes of CPU, with a fast period of
+1.39 us. The time step there collapses once the rings run, which has not been
+traced yet.
+
+Dividers
+--------
+
+In the same tt copies the divider on clk_fast toggled 57 times for 20 rising
+clock edges, and the one on clk_slow 5 times with no clock edge at all. Each
+false toggle is a jump of the flop's output in one time step while its clock
+sits flat at 0 V, after steps of 40 to 60 ns, as in finding 29 of the design
+review. Neither gear nor xmu below 0.5 removed it.
