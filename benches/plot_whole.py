@@ -25,9 +25,11 @@ top.plot(time, traces["v(vref)"] * 1e3)
 top.set_ylabel("vref (mV)")
 top.set_xlabel("time (ms)")
 top.set_title("whole bench at tt, 1.2 V, 27 C (schematic)")
-for name, start in (("ss", 1.6), ("tt", 31.6), ("ff", 61.6), ("merged", 91.6), ("alone", 121.6)):
+# tt windows of whole.sp: 0.9 ms after the rings, then 12 ms each
+for index, name in enumerate(("ss", "tt", "ff", "merged", "alone")):
+    start = 0.9 + 12 * index
     top.axvline(start, color="grey", linewidth=0.5)
-    top.text(start + 1, top.get_ylim()[1], name, va="top", fontsize=8)
+    top.text(start + 0.3, top.get_ylim()[1], name, va="top", fontsize=8)
 
 # the first 200 us of ring activity
 early = (time > 0.045) & (time < 0.25)
