@@ -121,12 +121,12 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - The startup bench's 14.1 uA peak came from resampling 0.1 ns buffer spikes on a 50 ns grid.
      - moderate
      - Charge integrated on the simulator's own time points; the vb start-up charge limited.
-     - cornerref.measure.peak_average with a spike-train test in tests/test_measure.py; the startup bench prints peak_ua at every corner (stretch row peak). The revised osc_bias with a limited start-up charge was run alone and is not adopted (doc/notes_ring_restoring.rst). The precharge draws 7.4 uA at ff, 1.8 V, 70 C while the search runs (doc/notes_precharge.rst).
+     - cornerref.measure.peak_average with a spike-train test in tests/test_measure.py; the startup bench prints peak_ua at every corner (stretch row peak). The revised osc_bias is in the sensor: the startup bench at tt, 1.2 V, 27 C gives peak_ua = 1.64 (run F of the README), but its start-up current reaches 2.4 to 3.9 uA at 1.8 V in scratch runs (doc/notes_vb_overshoot.rst), so the 0.5 uA aim is not met there. The precharge draws 7.4 uA at ff, 1.8 V, 70 C while the search runs (doc/notes_precharge.rst).
    * - 23
      - ss, 0 C: the whole bench's 3 ms windows are shorter than five time constants, and at ff the step into the ss-sized replica leaves the band by 1.47 mV.
      - serious
      - Windows of at least five time constants and the switch-over glitch fixed at its cause.
-     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). In run C the whole bench ran past 30 minutes at tt and ff, and at ss it gave works = 0 (edges of 9.8 and 12.5 ns into the real clock load, and the merged window held by the precharge). Rows function and function_typ are listed in signoff/pending.
+     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). In run C the whole bench ran past 30 minutes at tt and ff, and at ss it gave works = 0 (edges of 9.8 and 12.5 ns into the real clock load, and the merged window held by the precharge). Rows function and function_typ are listed in signoff/pending. The windows now follow the corner's replica (30, 12 and 8 ms at ss, tt and ff), and the whole bench at tt finishes in about 27 minutes with works = 0: the merged window leaves its band by 15.5 mV, because the precharge's output node shares charge with vref when every sel pin rises (doc/notes_precharge.rst), and the dividers toggle off their edges (finding 29). Listed in signoff/pending.
    * - 24
      - Line sensitivity is 0.92 %/V at ff, 27 C and 1.00 %/V at ff, 70 C on the schematic.
      - moderate
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ff, mismatch sample 18: the powered-down osc_bias resistor string floats and stops the operating point.
      - moderate
      - Every node of osc_bias held while it is off.
-     - Not met in the committed bias. A revised osc_bias that holds its resistor string at vss was run alone (doc/notes_ring_restoring.rst) and is not adopted yet. The vref mismatch run at ss and ff has not been made. Listed in signoff/pending.
+     - Met on the vref bench. The revised osc_bias holds every node while osc_en is low, and the vref bench starts both copies' rail filters from the supply with a nodeset. Every one of 30 samples is measured at tt, ss and ff (sigma 0.26, 0.40 and 0.31 mV, run E of the README, doc/notes_dc_sweep.rst).
    * - 27
      - ff, 1.8 V, 70 C: the idle figure takes the logic's leakage from the typical Liberty, while the cells and six minimum-length inverters draw 16 to 17 nA there.
      - moderate
@@ -156,9 +156,9 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - 1.8 V: a kit flop divider on clk_slow toggled 66 times for 32 edges in a large deck with trtol=1 and a 2 us step limit.
      - serious
      - Settings under which kit-cell flops stay quiet, shown by a divider that toggles once an edge.
-     - Each clock load holds one whole kit flop wired as a divider (benches/fixture.spice), and the whole bench counts its toggles against the clock edges. The sensor bench does not count them yet. Listed in signoff/pending.
+     - Each clock load holds one whole kit flop wired as a divider (benches/fixture.spice), and the whole bench counts its toggles against the clock edges. Not met: at ngspice's default charge tolerance the dividers toggle off their edges (853 and 109 at tt, run F), and chgtol = 1e-16 stops it in scratch decks but triples the time points (doc/notes_ring_driver.rst). Listed in signoff/pending (divider_check).
    * - 30
      - ss, 1.0 V, 0 C: the benches loaded each clock with one flop, while the synthesised search puts 12 flops on clk_fast and 20 on clk_slow.
      - serious
      - Load each clock with the real clock pins and size the driver for 1.5 ns there.
-     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. The ring's output driver is not resized. The whole bench at ss measures the edges (row function).
+     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. The ring's output driver is not resized: a buf_2 into two buf_16 gives 1.05 and 0.85 ns at ss, 1.0 V, 0 C in scratch decks but nearly triples the cost of every ring bench (doc/notes_ring_driver.rst). The whole bench at ss measures the edges (row function). Listed in signoff/pending (clock_driver).

@@ -1,0 +1,123 @@
+Ring output driver and divider toggles
+======================================
+
+Each ring drove its clock from the Schmitt node sh through one buf_2. Into the
+real clock load of the synthesised search (clock_load_fast and
+clock_load_slow in the benches' fixture) the whole bench at ss, 1.0 V, 0 C
+gave 10 to 90% edges of 9.8 ns on clk_fast and 12.5 ns on clk_slow, against
+1.5 ns. The toggle dividers on both clocks also missed or added toggles.
+
+Clock edges
+-----------
+
+At 1.0 V and 0 C the hvt pull-ups of the kit cells are barely on, so the
+rising edge is set by the width of the last pull-up. The table gives the
+rising and falling edges into clock_load_slow and 5 fF of wire from a 150 ns
+input ramp, which is about the Schmitt output's own edge there (scratch deck of
+kit cells alone, ss, 1.0 V, 0 C, schematic, reltol = 1e-4, trtol = 1, 50 ps
+step limit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Rise (ns)
+     - Fall (ns)
+   * - buf_2
+     - 11.5
+     - 3.0
+   * - buf_1 into buf_16
+     - 1.92
+     - 0.91
+   * - buf_2 into buf_16
+     - 1.86
+     - 0.90
+   * - buf_2 into clkbuf_16
+     - 1.82
+     - 1.14
+   * - buf_2 into two buf_16
+     - 1.27
+     - 0.85
+
+A third stage in front of one buf_16 gains less than 0.1 ns, so the candidate
+driver is a buf_2 into two buf_16 on the same output. The buf_2
+keeps the load on sh at that of the former driver, so the ring period is not
+changed. In the rings themselves (scratch deck of osc_bias, both rings and
+both clock loads from the supply ramp, chgtol = 1e-16, schematic) clk_fast
+rises in 1.05 ns and falls in 0.85 ns at ss, 1.0 V, 0 C, with high pulses of
+at least 471 ns, and rises in 0.08 ns at tt, 1.2 V, 27 C. The fast ring's
+frequency at tt moved from 438.8 to 436.9 kHz (-0.4%). The largest 1 us
+supply average while the rings run at tt, 1.2 V, 27 C rose from 0.27 to
+0.41 uA. The four buf_16 leak 0.11 nA at tt, 1.2 V, 27 C and 1.5 nA at ff,
+1.8 V, 70 C with their input low.
+
+Divider toggles
+---------------
+
+The dividers toggled between clock edges, often while the clock sat flat at
+0 V, and sometimes twice within two time points. The faster driver did not
+cure this. With the new driver, the same scratch deck at tt, 1.2 V, 27 C gave
+41 extra toggles in 20 fast edges at the deck's reltol = 1e-3, which shows that
+the fault lies in the integration, not in the clock edge.
+
+The cause is the charge tolerance of the time-step control. ngspice's default
+chgtol is 1e-14 C, while the internal latch nodes of a dfrtp_1 hold about
+1 fC. The truncation error of those nodes is then never checked, the solver
+takes steps of tens of nanoseconds across them, and a latch lands in its other
+stable state. With chgtol = 1e-15 the scratch deck still gave 4 extra toggles
+in 20 edges. With chgtol = 1e-16 it gave none, at tt with both drivers and at
+ss, 1.0 V, 0 C with the new one. Gear integration at the default chgtol left
+42 extra toggles in 51 edges (buf_2, first 150 us at tt). trtol = 7 and a
+trapezoidal xmu of 0.3 shift the fast ring's frequency by -20% and -6%, so
+neither is used.
+
+A sensor bench that runs with chgtol = 1e-16, saves both dividers and prints
+div_fast_errors and div_slow_errors (the difference between the divider
+toggles and the rising clock edges after osc_en rises) was written with the
+candidate driver.
+
+Simulation cost
+---------------
+
+The tighter charge tolerance and the sharper clock edges raise the cost. The
+first 80 us of the scratch deck at tt, 1.2 V, 27 C (about 45 us of ring
+activity) took the CPU times below on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver and options
+     - Timepoints a fast cycle
+     - CPU time
+   * - buf_2, reltol = 1e-3
+     - 177
+     - 45 s
+   * - buf_2, reltol = 1e-3, chgtol = 1e-16
+     - 499
+     - 64 s
+   * - buf_2 into two buf_16, reltol = 1e-3
+     - 182
+     - 124 s
+   * - buf_2 into two buf_16, reltol = 1e-3, chgtol = 1e-16
+     - 535
+     - 163 s
+
+About half of the time points lie within 5 ns of a fast clock edge, where the
+two buf_16, the clock pins and the divider flop switch together. The sensor
+bench's 1.2 ms transient therefore still runs far past 10 minutes.
+``signoff sim signoff/cumcornerref.toml sensor --corner tt --samples 0`` and
+the same at ``--corner ss`` (27 C, schematic) were both voided at 30 minutes,
+as the run at tt was with the former driver and options.
+
+Status
+------
+
+Neither the candidate driver nor the sensor bench with chgtol = 1e-16 is in
+the rings or the benches yet. The two buf_16 add 88 kit transistors to each
+ring, which nearly triples the cost of every time point of every bench that
+runs the rings, and the tighter charge tolerance triples the time points.
+Every startup run would then pass signoff's 30-minute limit. The rings keep
+the single buf_2 until the cost of the ring benches is cut, and both faults
+stay open in signoff/pending (clock_driver, divider_check). A driver of the
+same widths drawn as a few multi-finger devices would keep the edge without
+the device count, and has not been tried.

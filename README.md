@@ -19,7 +19,7 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` on the sources of this commit, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` made before the revised osc_bias and the whole bench's corner windows, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked F come from `signoff sim signoff/cumcornerref.toml startup --corner tt --samples 0 --at vdd=1.2 --at temp=27` and `signoff sim signoff/cumcornerref.toml whole --corner tt --samples 0` on the present sources. Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
 
 | Row | Figure (worst) | Limit | Status | Run |
 |---|---|---|---|---|
@@ -30,21 +30,20 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 | Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C |
 | Supply current after calibration, tt | 0.55 nA (0.25 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | C |
 | Same with the synthesised cells as transistors (stretch) | 0.90 nA (tt), 0.68 nA (ss), 13.6 nA (ff, 1.8 V, 70 C) | | printed | C |
-| Whole circuit on pins, tt and every corner | voided at tt and ff (past 30 minutes); works = 0 at ss | 1 | not met | C |
-| Search selects the corner's replica, 27 C, 1.0 to 1.8 V | 1 at ss, 1.0 V; 0 at tt, 1.0 and 1.2 V | 1 | not met | C |
-| VREF settles within 1% | 2.70 ms at ss, 1.0 V, 27 C; 1.25 ms at tt, 27 C for the replica picked | at most 5 ms | not met at every condition | C |
-| Peak current in calibration (stretch) | 24.8 uA at tt, 1.2 V (vb overshoot); 0.96 uA at tt, 1.0 V; 0.55 uA at ss, 1.0 V | at most 2 uA | not met | C |
-| Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.29 mV | at most 5 mV | met | C |
+| Whole circuit on pins, tt and every corner | works = 0 at tt (merged-window excursion 15.5 mV, divider flops off by 853 and 109 toggles; run F) and at ss (run C); voided at ff | 1 | not met | C, F |
+| Search selects the corner's replica, 27 C, 1.0 to 1.8 V | 1 at tt, 1.2 V (run F); 1 at ss, 1.0 V and 0 at tt, 1.0 V (run C, before the revised osc_bias) | 1 | not met | C, F |
+| VREF settles within 1% | 1.63 ms at tt, 1.2 V, 27 C (run F); 2.70 ms at ss, 1.0 V, 27 C (run C) | at most 5 ms | not met at every condition | C, F |
+| Peak current in calibration (stretch) | 1.64 uA at tt, 1.2 V (run F); 0.96 uA at tt, 1.0 V and 0.55 uA at ss, 1.0 V (run C); the revised bias alone reaches 2.4 to 3.9 uA at 1.8 V in scratch runs | at most 2 uA | not met at 1.8 V | C, F |
+| Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.26 mV | at most 5 mV | met | E |
 | Same at ss and ff, 1.2 V, 27 C, 30 samples each, every sample measured | 0.40 mV (ss, 89.04 to 90.62 mV), 0.31 mV (ff, 89.35 to 90.77 mV) | at most 5 mV | met | E |
-| Restart: done and the same code after a second rst_n pulse, tt | 1, 1 (both searches in the vb overshoot mode) | 1 | met | C |
-| Restart after done, tt (rows restart, restart_code) | done 1, same code 1, both searches in the vb overshoot mode | 1 | met | C |
+| Restart after done, tt (rows restart, restart_code) | done 1, same code 1 in run C, with both searches in the vb overshoot mode; with the revised osc_bias the run of two full searches passes 30 minutes and has no figure | 1 | not met | C |
 | Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
 The whole bench at ss, 1.0 V, 0 C (run C) gives replica time constants of 5.3, 4.4 and 4.3 ms after the steps into the ss-, tt- and ff-sized replicas inside 30 ms windows, rings of 198 and 17.3 kHz, and clock edges of 9.8 ns (fast) and 12.5 ns (slow) into the real clock load of the synthesised search. The switch-over excursion at ff, 1.8 V, 70 C is 0.72 mV with the rings held off (doc/notes_switch_glitch.rst). The sensor cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). doc/whole_tt.png is from run A, before the precharge and the real clock loads.
 
-Bench run time on one thread in run C: vref, tc and line under 1 minute each (run D), ripple about 7 minutes, idle about 4 minutes, startup 12 to 30 minutes, whole past 30 minutes at tt and ff. The whole `signoff run` is far over its 100 CPU-minute budget (signoff/pending, simulation_time).
+Bench run time on one thread: vref, tc and line under 1 minute each (run D; 30 mismatch samples of vref in 16 s on 8 cores, run E), ripple about 7 minutes and idle about 4 minutes (run C), startup 26 minutes at tt, 1.2 V and whole 27 minutes at tt (run F), startup at 1.8 V, sensor, restart and whole at ff past 30 minutes. The whole `signoff run` is far over its 100 CPU-minute budget (signoff/pending, simulation_time).
 
 ## Use
 
@@ -53,7 +52,7 @@ Two commands do all the work on a fresh machine with the tools listed below:
     make          # the whole circuit at typical (whole bench, tt), then build/plots/whole_tt.png of vref and both clocks
     make test     # leaf netlists, d_cosim library, pytest, then signoff run signoff/cumcornerref.toml
 
-At this commit the whole bench at tt runs past signoff's 30-minute limit, so `make` ends without a plot (signoff/pending, function_typ).
+At this commit the whole bench at tt takes about 27 minutes on one thread and gives works = 0 (signoff/pending, function_typ).
 
 `.ci/run` installs the Python packages of requirements.txt and Debian's make, git and patch, checks that the tools below are present, calls `make test` and prints signoff/pending.
 
