@@ -161,4 +161,4 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss, 1.0 V, 0 C: the benches loaded each clock with one flop, while the synthesised search puts 12 flops on clk_fast and 20 on clk_slow.
      - serious
      - Load each clock with the real clock pins and size the driver for 1.5 ns there.
-     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. The ring's output driver is not resized: a buf_2 into two buf_16 gives 1.05 and 0.85 ns at ss, 1.0 V, 0 C in scratch decks but nearly triples the cost of every ring bench (doc/notes_ring_driver.rst). The whole bench at ss measures the edges (row function). Listed in signoff/pending (clock_driver).
+     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. Each ring drives its clock through a buf_2 into the stages of two buf_16 drawn as multi-finger devices: 1.06 to 1.22 ns rising and 0.77 to 0.90 ns falling at ss, 1.0 V, 0 C in scratch decks, at 7% more simulation time at tt (doc/notes_ring_driver.rst). Two kit buf_16 gave the same edges at nearly three times the cost. The whole bench at ss measures the edges (row function) and has not run with the new driver. Listed in signoff/pending (clock_driver).

@@ -109,15 +109,39 @@ bench's 1.2 ms transient therefore still runs far past 10 minutes.
 the same at ``--corner ss`` (27 C, schematic) were both voided at 30 minutes,
 as the run at tt was with the former driver and options.
 
+Driver as multi-finger devices
+------------------------------
+
+The rings now drive each clock through the buf_2 into the two stages of a
+pair of buf_16 drawn as four multi-finger devices: an inverter of 12 fingers
+(pfet_01v8_hvt 1 um, nfet_01v8 0.65 um a finger, L = 0.15 um) into one of 32
+fingers, the widths of the two kit cells together. The edge is the same, and
+the simulator evaluates four devices instead of 88.
+
+Scratch decks of the committed osc_bias, both rings and both clock loads from
+the supply ramp (schematic, reltol = 1e-3, default chgtol):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ss, 1.0 V, 0 C, 250 us
+     - clk_fast rises in 1.06 ns and falls in 0.90 ns, clk_slow 1.22 and 0.77 ns
+   * - tt, 1.2 V, 27 C, first 80 us, buf_2 alone
+     - 7724 time points, 55.6 s
+   * - tt, 1.2 V, 27 C, first 80 us, multi-finger driver
+     - 9266 time points, 59.5 s
+
+The only incomplete rising edge in the ss run is the clock following the
+supply ramp to 0.31 V before osc_en, which the benches with a fixed supply do
+not see. The dividers still toggled 81 times for 50 fast edges there, which is
+the charge-tolerance fault above.
+
 Status
 ------
 
-Neither the candidate driver nor the sensor bench with chgtol = 1e-16 is in
-the rings or the benches yet. The two buf_16 add 88 kit transistors to each
-ring, which nearly triples the cost of every time point of every bench that
-runs the rings, and the tighter charge tolerance triples the time points.
-Every startup run would then pass signoff's 30-minute limit. The rings keep
-the single buf_2 until the cost of the ring benches is cut, and both faults
-stay open in signoff/pending (clock_driver, divider_check). A driver of the
-same widths drawn as a few multi-finger devices would keep the edge without
-the device count, and has not been tried.
+The multi-finger driver is in the rings. The whole bench has not run at ss,
+1.0 V, 0 C with it yet, so the edge rows stay open in signoff/pending
+(clock_driver). No bench checks the dividers with chgtol = 1e-16 yet, because
+it triples the time points of every ring bench (divider_check).

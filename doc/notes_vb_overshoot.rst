@@ -121,3 +121,14 @@ resistor in the start path, which must first be shown free of the false
 solution above. The thresholds were set with the old bias, so the 1.8 V
 counts move with the lower vb there and must be checked on the sensor bench
 at three supplies.
+
+Start-up latch at turn-off
+--------------------------
+
+The idle bench at tt, 1.2 V, 27 C (``signoff sim signoff/cumcornerref.toml
+idle --corner tt --samples 0``, schematic) drew 19.5 uA after the sensor was
+turned off, against 0.25 nA before. When osc_en fell, Mpre pulled st up while
+Mh, held on by stb, still pulled it down, and the two settled at st = 0.26 V
+with about 20 uA through them. The scratch runs above never turned osc_en off.
+Mh is now 0.42/8 um, so Mpre sets st when osc_en falls and stb turns Mh off,
+while Mh still holds st low against leakage once the bias has started.

@@ -16,12 +16,18 @@ class Sch:
         x, y = 200 + 260 * (s.col % 8), 100 + 200 * (s.col // 8)
         s.col += 1
         return x, y
-    def mos(s, name, model, d, g, src, b, w, l, note=None, mult=1):
+    def mos(s, name, model, d, g, src, b, w, l, note=None, mult=1, nf=1):
         x, y = s.place()
-        a = round(w * 0.29, 4); p = round(2 * (w + 0.29), 4)
+        # w is the total width; a finger's drain and source areas are shared by the next finger
+        finger = w / nf
+        drains, sources = (nf + 1) // 2, nf // 2 + 1
+        a = round(finger * 0.29, 4); p = round(2 * (finger + 0.29), 4)
         sym = "pfet_01v8" if model.startswith("pfet") else ("nfet_01v8_lvt" if model.endswith("lvt") else "nfet_01v8")
-        s.lines.append(f"C {{{PR}/{sym}.sym}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\nnf=1\nmult={mult}\n"
-                       f"ad={a}\npd={p}\nas={a}\nps={p}\nnrd=0\nnrs=0\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
+        if model == "pfet_01v8_hvt":
+            sym = model
+        s.lines.append(f"C {{{PR}/{sym}.sym}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\nnf={nf}\nmult={mult}\n"
+                       f"ad={round(a * drains, 4)}\npd={round(p * drains, 4)}\nas={round(a * sources, 4)}\nps={round(p * sources, 4)}\n"
+                       f"nrd=0\nnrs=0\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
         if model.startswith("pfet"):
             s.lab(x + 20, y + 30, d); s.lab(x + 20, y - 30, src)
         else:
@@ -99,7 +105,12 @@ def ring(flavour):
     s.mos("Msn1", "nfet_01v8", "nm", "x", "vss", "vss", 0.42, 1)
     s.mos("Msn2", "nfet_01v8", "sh", "x", "nm", "vss", 0.42, 1)
     s.mos("Msn3", "nfet_01v8", "vdd", "sh", "nm", "vss", 0.42, 1, "hysteresis feedback")
-    s.buf("x1", "buf_2", "sh", "clk", "vdd", "vss", "kit edge for the logic")
+    s.buf("x1", "buf_2", "sh", "pre", "vdd", "vss", "kit buffer keeps the load on sh")
+    s.text("clock driver: the two stages of a pair of buf_16 as multi-finger devices", 200, 1040)
+    s.mos("Md1p", "pfet_01v8_hvt", "mid", "pre", "vdd", "vdd", 12, 0.15, "1.5 ns into 20 clock pins at ss, 1.0 v, 0 c", nf=12)
+    s.mos("Md1n", "nfet_01v8", "mid", "pre", "vss", "vss", 7.8, 0.15, nf=12)
+    s.mos("Md2p", "pfet_01v8_hvt", "clk", "mid", "vdd", "vdd", 32, 0.15, nf=32)
+    s.mos("Md2n", "nfet_01v8", "clk", "mid", "vss", "vss", 20.8, 0.15, nf=32)
     return s
 
 def bias():
@@ -143,7 +154,7 @@ def bias():
     lvt_pfet("Mkc", "pfet_01v8_lvt", "kp", "nb", "vdd", "vdd", 1, 8, "keeper, 1/4 of the mirror current")
     s.mos("Mks", "pfet_01v8", "st", "stb", "kp", "vdd", 0.42, 0.5, "keeper off once cleared")
     s.mos("Mdet", "nfet_01v8", "st", "vb", "vss", "vss", 20, 5, "clears st below the momentary level of vb")
-    s.mos("Mh", "nfet_01v8", "st", "stb", "vss", "vss", 0.42, 0.5, "holds st low")
+    s.mos("Mh", "nfet_01v8", "st", "stb", "vss", "vss", 0.42, 8, "holds st low, weak so that mpre sets st when off")
 
     s.text("start pull on the mirror gate, limited by 16 long devices that are always on", 200, 1640)
     s.mos("Msw", "nfet_01v8", "nb", "osc_en", "pa", "vss", 0.42, 0.5)

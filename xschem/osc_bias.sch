@@ -611,7 +611,7 @@ C {lab_pin.sym} 1260 900 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {clears st below the momentary level of vb} 1180 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=Mh
 W=0.42
-L=0.5
+L=8
 nf=1
 mult=1
 ad=0.1218
@@ -628,7 +628,7 @@ C {lab_pin.sym} 1520 870 0 0 {name=l137 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1520 930 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 900 0 0 {name=l139 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 1520 900 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {holds st low} 1440 940 0 0 0.2 0.2 {}
+T {holds st low, weak so that mpre sets st when off} 1440 940 0 0 0.2 0.2 {}
 T {start pull on the mirror gate, limited by 16 long devices that are always on} 200 1640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 900 0 0 {name=Msw
 W=0.42

@@ -706,5 +706,83 @@ C {lab_pin.sym} 1000 900 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {hysteresis feedback} 920 940 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 1240 900 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1200 900 0 0 {name=l145 sig_type=std_logic lab=sh}
-C {lab_pin.sym} 1280 900 0 0 {name=l146 sig_type=std_logic lab=clk}
-T {kit edge for the logic} 1180 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 900 0 0 {name=l146 sig_type=std_logic lab=pre}
+T {kit buffer keeps the load on sh} 1180 940 0 0 0.2 0.2 {}
+T {clock driver: the two stages of a pair of buf_16 as multi-finger devices} 200 1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 900 0 0 {name=Md1p
+W=12
+L=0.15
+nf=12
+mult=1
+ad=1.74
+pd=15.48
+as=2.03
+ps=18.06
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 930 0 0 {name=l147 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1520 870 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 900 0 0 {name=l149 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1520 900 0 0 {name=l150 sig_type=std_logic lab=vdd}
+T {1.5 ns into 20 clock pins at ss, 1.0 v, 0 c} 1440 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 900 0 0 {name=Md1n
+W=7.8
+L=0.15
+nf=12
+mult=1
+ad=1.131
+pd=11.28
+as=1.3195
+ps=13.16
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 870 0 0 {name=l151 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1780 930 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 900 0 0 {name=l153 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1780 900 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2020 900 0 0 {name=Md2p
+W=32
+L=0.15
+nf=32
+mult=1
+ad=4.64
+pd=41.28
+as=4.93
+ps=43.86
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 930 0 0 {name=l155 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2040 870 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 900 0 0 {name=l157 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 2040 900 0 0 {name=l158 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=Md2n
+W=20.8
+L=0.15
+nf=32
+mult=1
+ad=3.016
+pd=30.08
+as=3.2045
+ps=31.96
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1070 0 0 {name=l159 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 220 1130 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1100 0 0 {name=l161 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 220 1100 0 0 {name=l162 sig_type=std_logic lab=vss}

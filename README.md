@@ -41,7 +41,7 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
-The whole bench at ss, 1.0 V, 0 C (run C) gives replica time constants of 5.3, 4.4 and 4.3 ms after the steps into the ss-, tt- and ff-sized replicas inside 30 ms windows, rings of 198 and 17.3 kHz, and clock edges of 9.8 ns (fast) and 12.5 ns (slow) into the real clock load of the synthesised search. The switch-over excursion at ff, 1.8 V, 70 C is 0.72 mV with the rings held off (doc/notes_switch_glitch.rst). The sensor cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). doc/whole_tt.png is from run A, before the precharge and the real clock loads.
+The whole bench at ss, 1.0 V, 0 C (run C) gives replica time constants of 5.3, 4.4 and 4.3 ms after the steps into the ss-, tt- and ff-sized replicas inside 30 ms windows, rings of 198 and 17.3 kHz, and clock edges of 9.8 ns (fast) and 12.5 ns (slow) into the real clock load of the synthesised search. The rings now drive each clock through a larger multi-finger stage, which gives edges of 1.22 ns or less there in scratch decks (doc/notes_ring_driver.rst); the whole bench has not been run at ss with it. The switch-over excursion at ff, 1.8 V, 70 C is 0.72 mV with the rings held off (doc/notes_switch_glitch.rst). The sensor cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). doc/whole_tt.png is from run A, before the precharge and the real clock loads.
 
 Bench run time on one thread: vref, tc and line under 1 minute each (run D; 30 mismatch samples of vref in 16 s on 8 cores, run E), ripple about 7 minutes and idle about 4 minutes (run C), startup 26 minutes at tt, 1.2 V and whole 27 minutes at tt (run F), startup at 1.8 V, sensor, restart and whole at ff past 30 minutes. The whole `signoff run` is far over its 100 CPU-minute budget (signoff/pending, simulation_time).
 
