@@ -12,7 +12,8 @@ xload vref 0 vref_load
 * one operating point a temperature: a dc sweep carried a false solution from one step to the next
 * res_xhigh_po can solve to hundreds of volts from a cold start, so vddf
 * starts each operating point from the corner's supply
-.nodeset v(xdut.xcore.vddf)={vdd}
+* the sensor's bias is off: its start-up latch and resistor string start from their off levels
+.nodeset v(xdut.xcore.vddf)={vdd} v(xdut.xsensor.xbias.ns)=0 v(xdut.xsensor.xbias.nb)={vdd} v(xdut.xsensor.xbias.st)={vdd} v(xdut.xsensor.xbias.stb)=0 v(xdut.xsensor.xbias.vbc)=0
 
 .control
 set appendwrite

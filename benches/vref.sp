@@ -17,6 +17,8 @@ xfix_load vref_fixed 0 vref_load
 
 * the rail filter's res_xhigh_po string can find a false operating point far above the rail
 .nodeset v(xdut.xcore.vddf)={vdd} v(xfixed.xcore.vddf)={vdd}
+* the sensor's bias is off: its start-up latch and resistor string start from their off levels
+.nodeset v(xdut.xsensor.xbias.ns)=0 v(xdut.xsensor.xbias.nb)={vdd} v(xdut.xsensor.xbias.st)={vdd} v(xdut.xsensor.xbias.stb)=0 v(xdut.xsensor.xbias.vbc)=0 v(xfixed.xsensor.xbias.ns)=0 v(xfixed.xsensor.xbias.nb)={vdd} v(xfixed.xsensor.xbias.st)={vdd} v(xfixed.xsensor.xbias.stb)=0 v(xfixed.xsensor.xbias.vbc)=0
 
 .control
 op

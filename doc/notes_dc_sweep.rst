@@ -30,3 +30,13 @@ so the run gave 29 values and the row no figure. The vref bench now starts both
 copies' vddf from the supply with a nodeset, and all 30 samples at ss and ff
 are measured. The same run at tt then lost sample 29 in a resistor of
 osc_bias's string, which floats while the sensor is off.
+
+With the revised osc_bias, the tc bench at ss (``signoff run``, schematic) failed
+its operating point at 25 C after gmin and source stepping, fell back to a
+transient operating point and ran until signoff's 30-minute limit. Solved alone
+at 25 C the same netlist converged, so the failure followed the solution
+carried from the point before. The bias's start-up latch and its resistor
+string are now started from their off levels with a nodeset in the tc, line and
+vref benches, and the 15 points at ss then solve in turn (178.1 ppm/C; 77.9 and
+56.1 ppm/C at tt and ff, ``signoff sim`` of tc). A ``reset`` before each point
+was tried instead and gave a false solution with vref at 1.4 mV at 25 C.

@@ -25,7 +25,7 @@ All figures are from simulations of the schematic (no layout is drawn yet). Rows
 |---|---|---|---|---|
 | VREF after selection, 1.2 V, 27 C | 89.57 (tt), 89.88 (ss), 89.96 (ff) mV | | printed | C |
 | Spread after selection | 0.39 mV (tt-sized replica before selection: 18.8 mV) | at most 10 mV | met | C |
-| TC, box method, 0 to 70 C | 176.7 ppm/C (ss); 77.9 (tt), 56.2 (ff), with the precharge off in ref_core | at most 250 ppm/C | met | D |
+| TC, box method, 0 to 70 C | 178.1 ppm/C (ss); 77.9 (tt), 56.1 (ff), with the precharge off in ref_core | at most 250 ppm/C | met | D |
 | Line sensitivity, 1.0 to 1.8 V, 27 C | 0.922 %/V (ff); 0.900 (tt), 0.874 (ss) | at most 1 %/V | met | D |
 | Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C |
 | Supply current after calibration, tt | 0.55 nA (0.25 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | C |
