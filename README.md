@@ -19,7 +19,7 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` made before the revised osc_bias and the whole bench's corner windows, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the same sources (doc/crossings.rst lists those commands). Rows marked F come from `signoff sim signoff/cumcornerref.toml startup --corner tt --samples 0 --at vdd=1.2 --at temp=27` and `signoff sim signoff/cumcornerref.toml whole --corner tt --samples 0` on the present sources. Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` made before the revised osc_bias and the whole bench's corner windows, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the present sources (doc/crossings.rst lists those commands). Rows marked F come from `signoff sim signoff/cumcornerref.toml startup --corner tt --samples 0 --at vdd=1.2 --at temp=27` and `signoff sim signoff/cumcornerref.toml whole --corner tt --samples 0` on the present sources. Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
 
 | Row | Figure (worst) | Limit | Status | Run |
 |---|---|---|---|---|
