@@ -2,9 +2,9 @@ whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor en
 .include benches/fixture.spice
 .include spice/cumcornerref_analog.spice
 
-* ring window: about 20 slow-ring cycles, 1.5 ms at ss, 1.0 V, 0 C and 0.8 ms at the
-* faster corners; every fast-ring cycle in it costs seconds of CPU
-.param ring_stop = {replica == 0 ? 1.55m : 0.85m}
+* ring window: about 20 slow-ring cycles, 1.5 ms at ss, 1.0 V, 0 C, 0.8 ms at tt and
+* 1.7 ms at ff, 1.8 V, 70 C; every fast-ring cycle in it costs seconds of CPU
+.param ring_stop = {replica == 0 ? 1.55m : replica == 1 ? 0.85m : 1.75m}
 
 * replica windows of at least five time constants of the corner's replicas (5.3 ms at
 * ss, 0 C; under 2.1 ms at tt and ff); whole_post.py holds the same table

@@ -90,8 +90,11 @@ Windows by corner
 
 The ring window and the replica windows now follow the corner's ``replica``
 parameter, and benches/whole_post.py holds the same table. The ring window
-ends at 1.55 ms at ss and at 0.85 ms at tt and ff, and the five replica windows
-are 30 ms at ss, 12 ms at tt and 8 ms at ff. The checks are unchanged.
+ends at 1.55 ms at ss, 0.85 ms at tt and 1.75 ms at ff, and the five replica
+windows are 30 ms at ss, 12 ms at tt and 8 ms at ff. The checks are unchanged.
+The ff window was first 0.85 ms as well, but with the revised osc_bias the slow
+ring runs at 13.75 kHz at ff, 1.8 V, 70 C and gave only 11 cycles there (local
+CI run, schematic), so it was lengthened to hold 20.
 
 With these windows ``signoff sim signoff/cumcornerref.toml whole --corner tt
 --samples 0`` (schematic, 1.2 V, 27 C) finished in 27 minutes on one thread,
