@@ -36,7 +36,8 @@ MIN_HIGH_PULSE = 1.158e-9
 MIN_LOW_PULSE = 2.117e-9
 
 folder = run_folder()
-vdd, replica = corner()["vdd"], corner()["replica"]
+setting = corner()
+vdd, replica = setting["vdd"], setting["replica"]
 if replica not in WINDOW:
     raise SystemExit(f"no whole-bench windows for replica {replica}")
 first = RING_STOP[replica] + 50e-6

@@ -22,10 +22,7 @@ class Sch:
         finger = w / nf
         drains, sources = (nf + 1) // 2, nf // 2 + 1
         a = round(finger * 0.29, 4); p = round(2 * (finger + 0.29), 4)
-        sym = "pfet_01v8" if model.startswith("pfet") else ("nfet_01v8_lvt" if model.endswith("lvt") else "nfet_01v8")
-        if model == "pfet_01v8_hvt":
-            sym = model
-        s.lines.append(f"C {{{PR}/{sym}.sym}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\nnf={nf}\nmult={mult}\n"
+        s.lines.append(f"C {{{PR}/{model}.sym}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\nnf={nf}\nmult={mult}\n"
                        f"ad={round(a * drains, 4)}\npd={round(p * drains, 4)}\nas={round(a * sources, 4)}\nps={round(p * sources, 4)}\n"
                        f"nrd=0\nnrs=0\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
         if model.startswith("pfet"):
@@ -118,11 +115,6 @@ def bias():
     for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "osc_en"), ("opin", "vb")]):
         s.pin(k, n, -200, -200 + 40 * i)
 
-    def lvt_pfet(*args, **kwargs):
-        first = len(s.lines)
-        s.mos(*args, **kwargs)
-        s.lines[first] = s.lines[first].replace("/pfet_01v8.sym", "/pfet_01v8_lvt.sym")
-
     s.text("beta multiplier core, i = n ut ln4 / r, about 5 na", 200, 40)
     s.mos("Mi1", "pfet_01v8", "en_b", "osc_en", "vdd", "vdd", 0.42, 0.15, "enable inverter")
     s.mos("Mi2", "nfet_01v8", "en_b", "osc_en", "vss", "vss", 0.42, 0.15)
@@ -132,12 +124,12 @@ def bias():
     for i in range(1, 13):
         s.res(f"R{i}", "res_xhigh_po_0p35", "ns" if i == 1 else f"r{i - 1}", "vss" if i == 12 else f"r{i}", "vss", 100,
               "12 x 100 um, about 9 Mohm" if i == 1 else None)
-    lvt_pfet("Mp1", "pfet_01v8_lvt", "vbc", "nb", "vdd", "vdd", 2, 4, "lvt keeps headroom at ss, 1.0 V")
-    lvt_pfet("Mp2", "pfet_01v8_lvt", "nb", "nb", "vdd", "vdd", 2, 4)
+    s.mos("Mp1", "pfet_01v8_lvt", "vbc", "nb", "vdd", "vdd", 2, 4, "lvt keeps headroom at ss, 1.0 V")
+    s.mos("Mp2", "pfet_01v8_lvt", "nb", "nb", "vdd", "vdd", 2, 4)
 
     s.text("output: three copies into four diodes of 10 / 20 um", 200, 640)
     for i, tag in enumerate("abc"):
-        lvt_pfet(f"Mp3{tag}", "pfet_01v8_lvt", "vb", "nb", "vdd", "vdd", 2, 4,
+        s.mos(f"Mp3{tag}", "pfet_01v8_lvt", "vb", "nb", "vdd", "vdd", 2, 4,
                  "3:4 matches vb of the single-diode bias" if i == 0 else None)
     for i, tag in enumerate("abcd"):
         s.mos(f"Mo{tag}", "nfet_01v8", "vb", "vb", "vss", "vss", 10, 20, "sets vb" if i == 0 else None)
@@ -151,7 +143,7 @@ def bias():
     s.mos("Mpre", "pfet_01v8", "st", "osc_en", "vdd", "vdd", 0.42, 0.15, "sets st while off")
     s.mos("Mip", "pfet_01v8", "stb", "st", "vdd", "vdd", 0.42, 1)
     s.mos("Min", "nfet_01v8", "stb", "st", "vss", "vss", 0.42, 1)
-    lvt_pfet("Mkc", "pfet_01v8_lvt", "kp", "nb", "vdd", "vdd", 1, 8, "keeper, 1/4 of the mirror current")
+    s.mos("Mkc", "pfet_01v8_lvt", "kp", "nb", "vdd", "vdd", 1, 8, "keeper, 1/4 of the mirror current")
     s.mos("Mks", "pfet_01v8", "st", "stb", "kp", "vdd", 0.42, 0.5, "keeper off once cleared")
     s.mos("Mdet", "nfet_01v8", "st", "vb", "vss", "vss", 20, 5, "clears st below the momentary level of vb")
     s.mos("Mh", "nfet_01v8", "st", "stb", "vss", "vss", 0.42, 8, "holds st low, weak so that mpre sets st when off")
