@@ -171,7 +171,7 @@ model=pfet_01v8
 spiceprefix=X
 comment="supply switch of the bias"}
 C {lab_pin.sym} 380 -40 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 340 -10 0 0 {name=l34 lab=en_b}
+C {lab_pin.sym} 340 -10 0 0 {name=l34 lab=hold}
 C {lab_pin.sym} 380 20 0 1 {name=l35 lab=head}
 C {lab_pin.sym} 380 -10 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 360 120 0 0 {name=M10
@@ -337,7 +337,7 @@ model=nfet_01v8
 spiceprefix=X
 comment="holds bias low while off, which also kicks the mirror on at enable"}
 C {lab_pin.sym} 980 -170 0 1 {name=l69 lab=bias}
-C {lab_pin.sym} 940 -140 0 0 {name=l70 lab=en_b}
+C {lab_pin.sym} 940 -140 0 0 {name=l70 lab=hold}
 C {lab_pin.sym} 980 -110 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 980 -140 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -10 0 0 {name=M19
@@ -354,7 +354,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 -40 0 1 {name=l73 lab=gate}
-C {lab_pin.sym} 940 -10 0 0 {name=l74 lab=en_b}
+C {lab_pin.sym} 940 -10 0 0 {name=l74 lab=hold}
 C {lab_pin.sym} 980 20 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 980 -10 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 120 0 0 {name=M20
@@ -371,7 +371,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 90 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 940 120 0 0 {name=l78 lab=en_b}
+C {lab_pin.sym} 940 120 0 0 {name=l78 lab=hold}
 C {lab_pin.sym} 980 150 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 980 120 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=M21
@@ -388,7 +388,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1280 -430 0 1 {name=l81 lab=level}
-C {lab_pin.sym} 1240 -400 0 0 {name=l82 lab=en_b}
+C {lab_pin.sym} 1240 -400 0 0 {name=l82 lab=hold}
 C {lab_pin.sym} 1280 -370 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1280 -400 0 1 {name=l84 lab=vss}
 T {switches} 1200 -330 0 0 0.3 0.3 {}
@@ -407,7 +407,7 @@ model=nfet_01v8
 spiceprefix=X
 comment="minimum width cut-off switch, long for leakage into vref"}
 C {lab_pin.sym} 1280 -300 0 1 {name=l85 lab=out}
-C {lab_pin.sym} 1240 -270 0 0 {name=l86 lab=en}
+C {lab_pin.sym} 1240 -270 0 0 {name=l86 lab=close}
 C {lab_pin.sym} 1280 -240 0 1 {name=l87 lab=vref}
 C {lab_pin.sym} 1280 -270 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=M23
@@ -424,7 +424,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1280 -170 0 1 {name=l89 lab=level}
-C {lab_pin.sym} 1240 -140 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 1240 -140 0 0 {name=l90 lab=close}
 C {lab_pin.sym} 1280 -110 0 1 {name=l91 lab=stack_ss}
 C {lab_pin.sym} 1280 -140 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -10 0 0 {name=M24
@@ -441,7 +441,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1280 -40 0 1 {name=l93 lab=level}
-C {lab_pin.sym} 1240 -10 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 1240 -10 0 0 {name=l94 lab=close}
 C {lab_pin.sym} 1280 20 0 1 {name=l95 lab=stack_tt}
 C {lab_pin.sym} 1280 -10 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 120 0 0 {name=M25
@@ -458,6 +458,273 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1280 90 0 1 {name=l97 lab=level}
-C {lab_pin.sym} 1240 120 0 0 {name=l98 lab=en}
+C {lab_pin.sym} 1240 120 0 0 {name=l98 lab=close}
 C {lab_pin.sym} 1280 150 0 1 {name=l99 lab=stack_ff}
 C {lab_pin.sym} 1280 120 0 1 {name=l100 lab=vss}
+T {switch delay} 1500 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -400 0 0 {name=M26
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+comment="ten in series into c1 and c2 hold close low until out has settled"}
+C {lab_pin.sym} 1580 -430 0 1 {name=l101 lab=delay1}
+C {lab_pin.sym} 1540 -400 0 0 {name=l102 lab=en_b}
+C {lab_pin.sym} 1580 -370 0 1 {name=l103 lab=close}
+C {lab_pin.sym} 1580 -400 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -270 0 0 {name=M27
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 -300 0 1 {name=l105 lab=delay2}
+C {lab_pin.sym} 1540 -270 0 0 {name=l106 lab=en_b}
+C {lab_pin.sym} 1580 -240 0 1 {name=l107 lab=delay1}
+C {lab_pin.sym} 1580 -270 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -140 0 0 {name=M28
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 -170 0 1 {name=l109 lab=delay3}
+C {lab_pin.sym} 1540 -140 0 0 {name=l110 lab=en_b}
+C {lab_pin.sym} 1580 -110 0 1 {name=l111 lab=delay2}
+C {lab_pin.sym} 1580 -140 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -10 0 0 {name=M29
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 -40 0 1 {name=l113 lab=delay4}
+C {lab_pin.sym} 1540 -10 0 0 {name=l114 lab=en_b}
+C {lab_pin.sym} 1580 20 0 1 {name=l115 lab=delay3}
+C {lab_pin.sym} 1580 -10 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 120 0 0 {name=M30
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 90 0 1 {name=l117 lab=delay5}
+C {lab_pin.sym} 1540 120 0 0 {name=l118 lab=en_b}
+C {lab_pin.sym} 1580 150 0 1 {name=l119 lab=delay4}
+C {lab_pin.sym} 1580 120 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -400 0 0 {name=M31
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1880 -430 0 1 {name=l121 lab=delay6}
+C {lab_pin.sym} 1840 -400 0 0 {name=l122 lab=en_b}
+C {lab_pin.sym} 1880 -370 0 1 {name=l123 lab=delay5}
+C {lab_pin.sym} 1880 -400 0 1 {name=l124 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -270 0 0 {name=M32
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1880 -300 0 1 {name=l125 lab=delay7}
+C {lab_pin.sym} 1840 -270 0 0 {name=l126 lab=en_b}
+C {lab_pin.sym} 1880 -240 0 1 {name=l127 lab=delay6}
+C {lab_pin.sym} 1880 -270 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -140 0 0 {name=M33
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1880 -170 0 1 {name=l129 lab=delay8}
+C {lab_pin.sym} 1840 -140 0 0 {name=l130 lab=en_b}
+C {lab_pin.sym} 1880 -110 0 1 {name=l131 lab=delay7}
+C {lab_pin.sym} 1880 -140 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -10 0 0 {name=M34
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1880 -40 0 1 {name=l133 lab=delay9}
+C {lab_pin.sym} 1840 -10 0 0 {name=l134 lab=en_b}
+C {lab_pin.sym} 1880 20 0 1 {name=l135 lab=delay8}
+C {lab_pin.sym} 1880 -10 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 120 0 0 {name=M35
+W=0.42
+L=20
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1880 90 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1840 120 0 0 {name=l138 lab=en_b}
+C {lab_pin.sym} 1880 150 0 1 {name=l139 lab=delay9}
+C {lab_pin.sym} 1880 120 0 1 {name=l140 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -400 0 0 {name=M36
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2180 -430 0 1 {name=l141 lab=close}
+C {lab_pin.sym} 2140 -400 0 0 {name=l142 lab=en_b}
+C {lab_pin.sym} 2180 -370 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2180 -400 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -240 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X
+comment="plates placed over the output pair"}
+C {lab_pin.sym} 2160 -270 0 0 {name=l145 lab=close}
+C {lab_pin.sym} 2160 -210 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -110 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 -140 0 0 {name=l163 lab=close}
+C {lab_pin.sym} 2160 -80 0 0 {name=l164 lab=vss}
+T {hold} 1500 220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M37
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 270 0 1 {name=l147 lab=hold}
+C {lab_pin.sym} 1540 300 0 0 {name=l148 lab=en}
+C {lab_pin.sym} 1580 330 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 1580 300 0 1 {name=l150 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 300 0 0 {name=M38
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="out stays driven until the switches have opened"}
+C {lab_pin.sym} 1880 270 0 1 {name=l151 lab=hold}
+C {lab_pin.sym} 1840 300 0 0 {name=l152 lab=close}
+C {lab_pin.sym} 1880 330 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1880 300 0 1 {name=l154 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 300 0 0 {name=M39
+W=0.42
+L=2
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+comment="weak, so hold rises only once close is well below the switch threshold"}
+C {lab_pin.sym} 2180 270 0 1 {name=l155 lab=hold_mid}
+C {lab_pin.sym} 2140 300 0 0 {name=l156 lab=close}
+C {lab_pin.sym} 2180 330 0 1 {name=l157 lab=hold}
+C {lab_pin.sym} 2180 300 0 1 {name=l158 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 430 0 0 {name=M40
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2180 400 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 2140 430 0 0 {name=l160 lab=en}
+C {lab_pin.sym} 2180 460 0 1 {name=l161 lab=hold_mid}
+C {lab_pin.sym} 2180 430 0 1 {name=l162 lab=vdd}
