@@ -17,8 +17,10 @@ xlogic rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff cod
 
 xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
-xclk_fast clk_fast div_fast vdd 0 clock_load_fast
-xclk_slow clk_slow div_slow vdd 0 clock_load_slow
+* the search's clock pins as the clocks see them; the divider flops of the other
+* benches are left out, because nothing here reads them and they cost a fifth of the run
+xclk_fast clk_fast vdd 0 clock_pins count=12
+xclk_slow clk_slow vdd 0 clock_pins count=20
 
 * the ring edges hold the step while the search runs, and the default relative
 * tolerance takes a third of the time points there

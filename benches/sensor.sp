@@ -17,15 +17,21 @@ xd_osc_en osc_en_in osc_en vdd 0 pin_driver
 
 xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
-xclk_fast clk_fast div_fast vdd 0 clock_load_fast
-xclk_slow clk_slow div_slow vdd 0 clock_load_slow
+* the search's clock pins as the clocks see them, with no divider flop: nothing here
+* reads one, and at tt a run with them stopped on a collapsed time step
+xclk_fast clk_fast vdd 0 clock_pins count=12
+xclk_slow clk_slow vdd 0 clock_pins count=20
 
 * counts, not edges, are read here, so the default relative tolerance serves
+* the slow ring is slowest at 1.8 V, so ff at its own supply needs the longest run
+.param stop = {replica == 0 ? 0.45m : replica == 1 ? 0.4m : 1m}
+
 .option reltol=1e-3
+.tran 1n {stop} 0 2u
 
 .control
 save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
-tran 1n 1.2m 0 2u
+run
 write sensor.raw v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
 .endc
 .end

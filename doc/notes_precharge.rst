@@ -29,10 +29,13 @@ mirror's supply switch is open, so the cell draws only leakage.
 
 The four switches do not close at enable. Their gate (close) is charged from
 vdd through ten pfet_01v8_lvt devices in series (W = 0.42 um, L = 20 um, gates
-on en_b) into two 30 x 30 um MIM plates of about 3.6 pF, and M36 discharges it
-while the cell is disabled. Close reaches 0.5 V 12 to 25 us after enable at
-1.8 V and about 280 us after it at ss, 1.0 V, 0 C, so the switches stay open
-until the output has come through its own start-up overshoot. The output
+on en_b) into one 22 x 22 um MIM plate of about 1 pF, and M36 discharges it
+while the cell is disabled. The switches stay open until the output has come
+through its own start-up overshoot. The figures below up to the section on the
+shorter calibration were taken with two 30 x 30 um plates (about 3.6 pF), with
+which close reached 0.5 V 12 to 25 us after enable at 1.8 V and about 280 us
+after it at ss, 1.0 V, 0 C. The single plate gives about a quarter of that
+delay. The output
 settles within 1 mV of its level in 2 us at ff, 1.8 V, 70 C and in 10 to 17 us
 at ss and tt, 0 C, with the switches held open (scratch transients of ref_core,
 schematic, nominal devices).
@@ -222,3 +225,25 @@ in series at L = 20 um, the longest its model takes, give the delay with
 3.6 pF. Leaving the stack switches on en let the level node, which starts at
 vss, pull on the held replicas' stack nodes, and VREF rose 12 mV at ss, 1.8 V,
 0 C before the output switch closed.
+
+Shorter calibration
+-------------------
+
+With the slow ring's starving devices doubled (see the note on count length)
+the search selects about 0.3 ms after reset at ss, 1.0 V, 0 C, where it had
+selected after 1.4 ms. With the two 3.6 pF plates the switches closed only
+about 280 us after enable there, and ``signoff sim signoff/cumcornerref.toml
+startup --corner ss --samples 0 --at temp=0`` (schematic) gave VREF at 26 mV at
+0.3 ms and 51.5 mV at 0.4 ms, after done at 0.355 ms. The selected replica
+then brought it to only 73.3 mV by 6 ms.
+
+With one 22 x 22 um plate the same run (``--at vdd=1.0 --at temp=0``) gives
+done at 0.354 ms with code 0, VREF at 89.45 mV at 0.2 ms, 89.73 mV at 0.25 ms
+and last outside 1% of the operating point (88.65 mV) at 0.34 ms. The
+tail of the stack node then brings VREF down by 0.7 mV over 16 ms (88.76 mV at
+16 ms, 0.102 mV above the operating point), so the startup bench runs 22 ms at
+the ss corner and 10 ms at the others. At tt, 1.2 V, 27 C the search is done
+at 0.28 ms and VREF settles in 1.13 ms.
+
+The single plate keeps the re-entry excursion within 1 mV in the scratch decks
+above (0.40 mV at ss, 1.8 V, 0 C and 0.69 mV at sf, 1.8 V, 0 C).

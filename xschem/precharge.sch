@@ -650,13 +650,10 @@ C {lab_pin.sym} 2180 -430 0 1 {name=l141 lab=close}
 C {lab_pin.sym} 2140 -400 0 0 {name=l142 lab=en_b}
 C {lab_pin.sym} 2180 -370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 2180 -400 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -240 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X
-comment="plates placed over the output pair"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -240 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+comment="one plate, so the switches close well before selection, 0.3 ms after reset at ss, 1.0 v, 0 c"}
 C {lab_pin.sym} 2160 -270 0 0 {name=l145 lab=close}
 C {lab_pin.sym} 2160 -210 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -110 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2160 -140 0 0 {name=l163 lab=close}
-C {lab_pin.sym} 2160 -80 0 0 {name=l164 lab=vss}
 T {hold} 1500 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M37
 W=0.42
