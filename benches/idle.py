@@ -61,6 +61,9 @@ xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_sl
 xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow
+* the run starts at full supply: the rail filter and the off bias start from their own levels,
+* or the operating point can land on a false solution of the resistor string
+.nodeset v(xdut.xcore.vddf)={{vdd}} v(xdut.xsensor.xbias.ns)=0 v(xdut.xsensor.xbias.nb)={{vdd}} v(xdut.xsensor.xbias.st)={{vdd}} v(xdut.xsensor.xbias.stb)=0 v(xdut.xsensor.xbias.vbc)=0
 
 .control
 set num_threads=1

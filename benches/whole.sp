@@ -49,6 +49,10 @@ xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
 * the ring edges hold the step far below 50 us while osc_en is high, so the step limit only
 * acts on the replica windows; the dividers show whether the idle flops stay quiet there
+* the run starts at full supply: the rail filter and the off bias start from their own levels,
+* or the operating point can land on a false solution of the resistor string
+.nodeset v(xdut.xcore.vddf)={vdd} v(xdut.xsensor.xbias.ns)=0 v(xdut.xsensor.xbias.nb)={vdd} v(xdut.xsensor.xbias.st)={vdd} v(xdut.xsensor.xbias.stb)=0 v(xdut.xsensor.xbias.vbc)=0
+
 .tran 1n {stop} 0 50u
 
 .control
