@@ -4,7 +4,7 @@ whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor en
 
 * ring window: about 20 slow-ring cycles, 1.5 ms at ss, 1.0 V, 0 C, 0.8 ms at tt and
 * 1.7 ms at ff, 1.8 V, 70 C; every fast-ring cycle in it costs seconds of CPU
-.param ring_stop = {replica == 0 ? 0.5m : replica == 1 ? 0.35m : 1.3m}
+.param ring_stop = {replica == 0 ? 0.5m : replica == 1 ? 0.35m : 0.75m}
 
 * replica windows of at least five time constants of the corner's replicas (5.3 ms at
 * ss, 0 C; under 2.1 ms at tt and ff); whole_post.py holds the same table

@@ -21,7 +21,7 @@ from cornerref import (
 
 CLAMP_DELAY = 20e-6
 # ring stop and replica window by the corner's replica, as in whole.sp
-RING_STOP = {0: 0.5e-3, 1: 0.35e-3, 2: 1.3e-3}
+RING_STOP = {0: 0.5e-3, 1: 0.35e-3, 2: 0.75e-3}
 WINDOW = {0: 30e-3, 1: 12e-3, 2: 8e-3}
 WINDOW_NAMES = ("ss", "tt", "ff", "merged", "alone")
 SETTLED_BEFORE_END = 1.0e-3

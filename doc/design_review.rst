@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss, 0 C: the whole bench's 3 ms windows are shorter than five time constants, and at ff the step into the ss-sized replica leaves the band by 1.47 mV.
      - serious
      - Windows of at least five time constants and the switch-over glitch fixed at its cause.
-     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). In run C the whole bench ran past 30 minutes at tt and ff, and at ss it gave works = 0 (edges of 9.8 and 12.5 ns into the real clock load, and the merged window held by the precharge). Rows function and function_typ are listed in signoff/pending. The windows now follow the corner's replica (30, 12 and 8 ms at ss, tt and ff), and the whole bench at tt finishes in about 27 minutes with works = 0: the merged window leaves its band by 15.5 mV, because the precharge's output node shares charge with vref when every sel pin rises (doc/notes_precharge.rst), and the dividers toggle off their edges (finding 29). Listed in signoff/pending.
+     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). The windows follow the corner's replica (30, 12 and 8 ms at ss, tt and ff). The precharge's re-entry dip in the merged window is fixed by a switch delay (doc/notes_precharge.rst). In the local CI run of the README (run G, schematic) every replica window, band, edge, pulse and cycle check passes at tt, ss and ff: merged-window excursions of 0.08 to 0.11 mV, time constants up to 5.4 ms at ss in 30 ms windows. works is still 0 at every corner because the divider flops toggle off their clock edges (finding 29), so rows function and function_typ are listed in signoff/pending.
    * - 24
      - Line sensitivity is 0.92 %/V at ff, 27 C and 1.00 %/V at ff, 70 C on the schematic.
      - moderate
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss and tt, 1.8 V, 0 C: the sensor run did not finish, so the calibration time there was never shown.
      - serious
      - Carry the resistor's missing 4% and make the 1.8 V, 0 C run finish.
-     - Not shown. No sensor run at 1.8 V, 0 C has been made with the present rings. Listed in signoff/pending.
+     - Not shown. The slow ring now has two starving devices a stage, which took it from 28.8 to 95.6 kHz at tt, 1.2 V, 27 C, but it slows at 1.8 V: 32.8 kHz at ff, 1.8 V, 70 C (whole bench, run G), and the search took 1.05 ms at ss, 1.8 V, 27 C. No run at 1.8 V, 0 C has been made. Listed in signoff/pending (calibration_time).
    * - 26
      - ff, mismatch sample 18: the powered-down osc_bias resistor string floats and stops the operating point.
      - moderate
@@ -156,9 +156,9 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - 1.8 V: a kit flop divider on clk_slow toggled 66 times for 32 edges in a large deck with trtol=1 and a 2 us step limit.
      - serious
      - Settings under which kit-cell flops stay quiet, shown by a divider that toggles once an edge.
-     - Each clock load holds one whole kit flop wired as a divider (benches/fixture.spice), and the whole bench counts its toggles against the clock edges. Not met: at ngspice's default charge tolerance the dividers toggle off their edges (853 and 109 at tt, run F), and chgtol = 1e-16 stops it in scratch decks but triples the time points (doc/notes_ring_driver.rst). Listed in signoff/pending (divider_check).
+     - The whole bench's clock loads each hold one whole kit flop wired as a divider (benches/fixture.spice), and the bench counts its toggles against the clock edges. Not met: at ngspice's default charge tolerance the dividers toggle off their edges in every whole run of run G, and in a 200 us copy of the startup netlist at tt with both dividers the fast one toggled 256 times for 90 edges. chgtol = 1e-15 cut that to 105 at 22% more CPU time, and chgtol = 1e-16 stops it in scratch decks but triples the time points (doc/notes_ring_driver.rst, doc/notes_count_length.rst). Listed in signoff/pending (divider_check).
    * - 30
      - ss, 1.0 V, 0 C: the benches loaded each clock with one flop, while the synthesised search puts 12 flops on clk_fast and 20 on clk_slow.
      - serious
      - Load each clock with the real clock pins and size the driver for 1.5 ns there.
-     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist: one whole divider flop and the others as the kit flop's clock input stages. Each ring drives its clock through a buf_2 into the stages of two buf_16 drawn as multi-finger devices: 1.06 to 1.22 ns rising and 0.77 to 0.90 ns falling at ss, 1.0 V, 0 C in scratch decks, at 7% more simulation time at tt (doc/notes_ring_driver.rst). Two kit buf_16 gave the same edges at nearly three times the cost. The whole bench at ss measures the edges (row function) and has not run with the new driver. Listed in signoff/pending (clock_driver).
+     - benches/fixture.spice loads clk_fast with 12 and clk_slow with 20 clock pins of the synthesised netlist. The whole bench keeps one whole divider flop among them; the sensor, startup and restart benches, which read no divider, load the clocks with the clock pins alone (doc/notes_count_length.rst). Each ring drives its clock through a buf_2 into the stages of two buf_16 drawn as multi-finger devices. The whole bench at ss, 1.0 V, 0 C (run G) gives 1.06 ns (fast) and 1.23 ns (slow) edges into that load, and its edge and pulse checks pass at every corner. Met.

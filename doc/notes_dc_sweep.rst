@@ -40,3 +40,15 @@ string are now started from their off levels with a nodeset in the tc, line and
 vref benches, and the 15 points at ss then solve in turn (178.1 ppm/C; 77.9 and
 56.1 ppm/C at tt and ff, ``signoff sim`` of tc). A ``reset`` before each point
 was tried instead and gave a false solution with vref at 1.4 mV at 25 C.
+
+The idle, whole and ripple benches start at full supply, so their transients
+also begin from an operating point, and they had no nodeset. With the rings' hold
+devices of the note on starved source nodes in place, ``signoff sim signoff/cumcornerref.toml idle
+--corner tt --samples 0 --at vdd=1.8`` (schematic) began from a false solution
+with the rail filter's inner nodes near 1e15 V, vddf at -1.7 V and 1.1 mA
+flowing back into the supply, and stopped on a time step of 2.5e-18 s at
+200 us. The same operating point with the hold devices' gates tied to vss
+solved normally (0.27 uA), so the hold devices only moved the solver's path.
+These three benches now carry the same nodeset as the tc and line benches,
+and the operating point of the 1.8 V idle deck then gives 0.27 uA with vddf
+at 1.796 V.

@@ -78,8 +78,6 @@ def ring(flavour):
         s.pin(k, n, -200, -200 + 40 * i)
     starve = "nfet_01v8_lvt" if flavour == "lvt" else "nfet_01v8"
     s.text("starved stages", 200, 40)
-    s.mos("Mip", "pfet_01v8", "en_b", "osc_en", "vdd", "vdd", 0.42, 0.15, "enable inverter")
-    s.mos("Min", "nfet_01v8", "en_b", "osc_en", "vss", "vss", 0.42, 0.15)
     for i in range(1, 6):
         inp = "x" if i == 1 else f"r{i-1}"
         a = f"a{i}"
@@ -95,8 +93,6 @@ def ring(flavour):
         s.mos(f"Ms{i}", starve, f"s{i}", "vb", "vss", "vss", 2.5, 20,
               ("starving, W L 50 um2 for matching" + (", two in parallel" if flavour == "svt" else "")) if i == 1 else None,
               mult=2 if flavour == "svt" else 1)
-        s.mos(f"Mz{i}", "nfet_01v8", f"s{i}", "en_b", "vss", "vss", 0.42, 0.15,
-              "holds the starved source while off" if i == 1 else None)
         s.mos(f"Mrp{i}", "pfet_01v8", f"r{i}", a, "vdd", "vdd", 0.42, 4,
               "long L limits crossbar" if i == 1 else None)
         s.mos(f"Mrn{i}", "nfet_01v8", f"r{i}", a, "vss", "vss", 0.42, 4)
