@@ -21,13 +21,13 @@ The gap is the distance in ln(count) from a corner to the nearest threshold
 when the thresholds sit at the geometric means and the rings carry the DC
 ratio of their starving devices (27 C, one supply).
 
-==================  ===============  ==================================
-Starving length     Gap to threshold Source
-==================  ===============  ==================================
-20 um (present)     0.036            DC deck, ss, tt, ff at 27 C
-2 um                0.055            DC deck, ss, tt, ff at 27 C
-0.5 um              0.095            DC deck, ss, tt, ff at 27 C
-==================  ===============  ==================================
+==================  ================  ==================================
+Starving length     Gap to threshold  Source
+==================  ================  ==================================
+20 um (present)     0.036             DC deck, ss, tt, ff at 27 C
+2 um                0.055             DC deck, ss, tt, ff at 27 C
+0.5 um              0.095             DC deck, ss, tt, ff at 27 C
+==================  ================  ==================================
 
 The present thresholds (210 and 319) were set from counts taken at each
 corner's own supply (163 at ss, 1.0 V, 270 at tt, 1.2 V and 376 at ff, 1.8 V,
@@ -72,3 +72,12 @@ Mismatch
 No mismatch run of the sensor was made. The samples need a mismatch row on
 the sensor bench or 30 scratch runs with a fixed seed each, and neither was
 run before the supply term was met.
+
+Present rings
+-------------
+
+The slow ring now carries two starving devices a stage (doc/notes_count_length.rst).
+At 1.2 V, 27 C the corners count 78, 86 and 94 from ss to ff, 0.098 and 0.089
+apart in ln(count), so each corner sits about 0.045 from a threshold at the
+geometric mean, and one count of quantisation is 0.012 of it. The transient
+terms above were taken with the former rings and have not been taken again.

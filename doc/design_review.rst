@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - rst_n released while the plan held osc_en low in RESET: the rings are the logic's only clocks, so the state machine never leaves RESET.
      - fatal
      - osc_en = rst_n AND NOT done, done cleared asynchronously by rst_n. The state machine and the fast counter leave reset through two-flop synchronisers on their own ring clocks.
-     - rtl/calibration_tb.sv (logic bench, rows logic_bench and logic_reset): ring models that run only while osc_en is high, rst_n asserted after every slow edge of a search and after done, each followed by a full search. tests/test_cosim.py runs tests/cases/cosim_check.sp through d_cosim with a second rst_n pulse after done. Met. The restart bench (benches/restart.sp) runs the same start-up on the transistors with a second rst_n pulse after done, as rows restart and restart_code at tt. It has not run to completion yet (signoff/pending).
+     - rtl/calibration_tb.sv (logic bench, rows logic_bench and logic_reset): ring models that run only while osc_en is high, rst_n asserted after every slow edge of a search and after done, each followed by a full search. tests/test_cosim.py runs tests/cases/cosim_check.sp through d_cosim with a second rst_n pulse after done. Met. The restart bench (benches/restart.sp) runs the same start-up on the transistors with a second rst_n pulse after done, as rows restart and restart_code at tt. Met in run G of the README: done is cleared, the second search is done 0.24 ms after the pulse, and the code is 1 both times.
    * - 2
      - ss, 0 C: the lvt at VGS = 0 carries so little current that the replica's own gate capacitance sets its time constant, and a large filter adds to it. Settling misses 5 ms.
      - fatal
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss and tt, 0 C: the pair's own time constant makes settling from 0 V take 25.6 ms at ss and 10.9 ms at tt against the held-pin operating point.
      - fatal
      - A precharge of vref and the out nodes while all sel pins are high, cut off at selection.
-     - xschem/precharge.sch in ref_core. Pin-driven scratch start-ups settle at 1.45 ms at ss and tt, 0 C for the right replica, and 30 seeds keep the level at selection within +0.08 to +1.60 mV at ss, 1.0 V and +0.10 to +2.23 mV at tt (doc/notes_precharge.rst). In the signoff run of this state (run C of the README, schematic) settle_ms is 0.8 to 3.0 ms at 27 and 70 C for the replica that the search picked, and at ss, 0 C the run ends 0.36 mV from the operating point, so no figure is given there. Row settle is listed in signoff/pending.
+     - xschem/precharge.sch in ref_core. 30 seeds keep the level at selection within +0.08 to +1.60 mV at ss, 1.0 V and +0.10 to +2.23 mV at tt, 0 C (doc/notes_precharge.rst). The output and stack switches close after a delay on one MIM plate, which removes the re-entry dip and still closes them well before the search selects. The search is now done about 0.3 ms after reset. In run G of the README settle_ms is 0.34 to 3.2 ms wherever a figure is given (3.2 ms at ss, 1.8 V, 27 C, where the count picks the ff-sized replica). At ss, 0 C the 22 ms run gives VREF inside 1% from 0.34 ms. At tt, 0 C the count picks the ff-sized replica (finding 17) and the 10 ms run ends 0.2 mV from the operating point, so no figure is given there. Row settle is listed in signoff/pending.
    * - 19
      - ss, 0 C: each replica's stack node restores through body effect with a 30 ms time constant and leaves a 0.65 to 1 mV tail at 5 ms.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss, 0 C: the whole bench's 3 ms windows are shorter than five time constants, and at ff the step into the ss-sized replica leaves the band by 1.47 mV.
      - serious
      - Windows of at least five time constants and the switch-over glitch fixed at its cause.
-     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). The windows follow the corner's replica (30, 12 and 8 ms at ss, tt and ff). The precharge's re-entry dip in the merged window is fixed by a switch delay (doc/notes_precharge.rst). In the local CI run of the README (run G, schematic) every replica window, band, edge, pulse and cycle check passes at tt, ss and ff: merged-window excursions of 0.08 to 0.11 mV, time constants up to 5.4 ms at ss in 30 ms windows. works is still 0 at every corner because the divider flops toggle off their clock edges (finding 29), so rows function and function_typ are listed in signoff/pending.
+     - Windows of 30 ms, checked against five fitted time constants; pulse width and divider checks added. The glitch came from the pass nfet's charge, and L = 0.15 um pass devices halve it to 0.72 mV at ff (doc/notes_switch_glitch.rst). The windows follow the corner's replica (30, 12 and 8 ms at ss, tt and ff). The precharge's re-entry dip in the merged window is fixed by a switch delay (doc/notes_precharge.rst). In the local CI run of the README (run G, schematic) every replica window, band, edge, pulse and cycle check passes at tt and ss, with merged-window excursions of 0.01 to 0.11 mV and time constants up to 5.4 ms at ss in 30 ms windows. At ff, 1.8 V, 70 C the slow ring gives 16 cycles in the 0.7 ms ring window, against 41 in a 1.25 ms window of an earlier local run, so it starts slowly there. works is 0 at every corner because the divider flops toggle off their clock edges (finding 29), so rows function and function_typ are listed in signoff/pending.
    * - 24
      - Line sensitivity is 0.92 %/V at ff, 27 C and 1.00 %/V at ff, 70 C on the schematic.
      - moderate
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading, with concrete cases worked 
      - ss and tt, 1.8 V, 0 C: the sensor run did not finish, so the calibration time there was never shown.
      - serious
      - Carry the resistor's missing 4% and make the 1.8 V, 0 C run finish.
-     - Not shown. The slow ring now has two starving devices a stage, which took it from 28.8 to 95.6 kHz at tt, 1.2 V, 27 C, but it slows at 1.8 V: 32.8 kHz at ff, 1.8 V, 70 C (whole bench, run G), and the search took 1.05 ms at ss, 1.8 V, 27 C. No run at 1.8 V, 0 C has been made. Listed in signoff/pending (calibration_time).
+     - Not shown. The slow ring now has two starving devices a stage, which took it from 28.8 to 95.6 kHz at tt, 1.2 V, 27 C, but it slows at 1.8 V: the whole bench counts 16 slow cycles in its 0.7 ms ring window at ff, 1.8 V, 70 C (run G), and the search takes 1.05 ms at ss, 1.8 V, 27 C. No run at 1.8 V, 0 C has been made. Listed in signoff/pending (calibration_time).
    * - 26
      - ff, mismatch sample 18: the powered-down osc_bias resistor string floats and stops the operating point.
      - moderate

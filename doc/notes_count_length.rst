@@ -72,10 +72,19 @@ threshold.
 What remains
 ------------
 
-A start-up run at tt, 1.2 V, 27 C now ends in about 11 minutes under load
-(done at 0.28 ms), and the sensor run in about 10 minutes. Each is still over
-the 10-minute rule on a loaded machine, and the whole ``signoff run`` is about
-twice its 100 CPU-minute budget. A count of about 30 (four slow-ring devices)
+The slow ring slows at 1.8 V. At ff, 1.8 V, 27 C the sensor bench counts 152
+with the slow ring at 30.6 kHz and the count window closing 0.68 ms after
+osc_en. The whole bench at ff, 1.8 V, 70 C counted 41 slow cycles in a
+1.25 ms ring window and 16 in the present 0.7 ms one, so the ring also starts
+slowly there, and the bench's cycle check fails at ff. The runs at
+1.8 V therefore simulate more fast cycles than those at 1.2 V, and the count's
+supply dependence is mostly the slow ring's.
+
+A start-up run at tt, 1.2 V, 27 C now ends in about 12 minutes with eight runs
+on the machine (done at 0.28 ms), and the sensor run in about 10 minutes. Each
+is still over the 10-minute rule on a loaded machine. In the local CI run the
+whole ``signoff run`` took 404 CPU minutes (62 minutes on eight cores), against
+812 before the change and a budget of 100. A count of about 30 (four slow-ring devices)
 would halve it again, but the search would then select 0.15 ms after reset at
 tt, before the precharge has brought VREF to its level at ss, 1.0 V, 0 C.
 Cheaper time points need fewer kit-cell nodes on the clock paths or a driver

@@ -19,31 +19,32 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
 
 ## Results
 
-All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run C come from `signoff run signoff/cumcornerref.toml` made before the revised osc_bias and the whole bench's corner windows, and rows marked run D from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches on the present sources (doc/crossings.rst lists those commands). Rows marked F come from `signoff sim signoff/cumcornerref.toml startup --corner tt --samples 0 --at vdd=1.2 --at temp=27` and `signoff sim signoff/cumcornerref.toml whole --corner tt --samples 0` on the present sources. Rows marked E come from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked A are from the earlier run of the first cut and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
+All figures are from simulations of the schematic (no layout is drawn yet). Rows marked run G come from the local `.ci/run` on a fresh clone of commit ff6d9d0, with an empty HOME (`make test`, which ends with `signoff run signoff/cumcornerref.toml`). Rows marked D come from `signoff sim signoff/cumcornerref.toml BENCH --corner C --samples 0` of the tc, line and vref benches (doc/crossings.rst lists those commands), and rows marked E from `signoff sim signoff/cumcornerref.toml vref --corner ss --samples 30` and the same at ff, outside CI. Rows marked C are from an earlier `signoff run` and have not been repeated since the changes named beside them. The corners are tt (1.2 V, 27 C), ss (1.0 V, 0 C) and ff (1.8 V, 70 C). signoff/pending lists everything not met, with its reason.
 
 | Row | Figure (worst) | Limit | Status | Run |
 |---|---|---|---|---|
 | VREF after selection, 1.2 V, 27 C | 89.57 (tt), 89.88 (ss), 89.96 (ff) mV | | printed | C |
 | Spread after selection | 0.39 mV (tt-sized replica before selection: 18.8 mV) | at most 10 mV | met | C |
-| TC, box method, 0 to 70 C | 178.1 ppm/C (ss); 77.9 (tt), 56.1 (ff), with the precharge off in ref_core | at most 250 ppm/C | met | D |
-| Line sensitivity, 1.0 to 1.8 V, 27 C | 0.922 %/V (ff); 0.900 (tt), 0.874 (ss) | at most 1 %/V | met | D |
-| Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C |
-| Supply current after calibration, tt | 0.55 nA (0.25 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | C |
-| Same with the synthesised cells as transistors (stretch) | 0.90 nA (tt), 0.68 nA (ss), 13.6 nA (ff, 1.8 V, 70 C) | | printed | C |
-| Whole circuit on pins, tt and every corner | works = 0 at tt (merged-window excursion 15.5 mV, divider flops off by 853 and 109 toggles; run F) and at ss (run C); voided at ff | 1 | not met | C, F |
-| Search selects the corner's replica, 27 C, 1.0 to 1.8 V | 1 at tt, 1.2 V (run F); 1 at ss, 1.0 V and 0 at tt, 1.0 V (run C, before the revised osc_bias) | 1 | not met | C, F |
-| VREF settles within 1% | 1.63 ms at tt, 1.2 V, 27 C (run F); 2.70 ms at ss, 1.0 V, 27 C (run C) | at most 5 ms | not met at every condition | C, F |
-| Peak current in calibration (stretch) | 1.64 uA at tt, 1.2 V (run F); 0.96 uA at tt, 1.0 V and 0.55 uA at ss, 1.0 V (run C); the revised bias alone reaches 2.4 to 3.9 uA at 1.8 V in scratch runs | at most 2 uA | not met at 1.8 V | C, F |
+| TC, box method, 0 to 70 C | 178.1 ppm/C (ss); 77.9 (tt), 56.1 (ff) | at most 250 ppm/C | met | D |
+| Line sensitivity, 1.0 to 1.8 V, 27 C | 0.922 %/V (ff); 0.900 (tt), 0.874 (ss) | at most 1 %/V | met | D, G |
+| Ripple, 100 mV 1 MHz on 1.2 V | 0.62 mV (ss, tt), 0.37 mV (ff); vddf 34.3 to 38.6 dB below vdd | at most 2 mV | met | C, G |
+| Supply current after calibration, tt | 0.56 nA (0.26 transistors, 0.30 logic leakage from the typical Liberty) | at most 20 nA | met | G |
+| Same with the synthesised cells as transistors (stretch) | 1.05 nA (tt), 0.69 nA (ss), 14.8 nA (ff, 1.8 V, 70 C) | | printed | G |
+| Whole circuit on pins, tt and every corner | works = 0 at tt and ss from the divider flops alone, and at ff also from 16 slow cycles in the ring window against 20; merged-window excursion 0.08 mV (tt), edges 1.06 and 1.23 ns at ss | 1 | not met | G |
+| Search selects the corner's replica, 27 C, 1.0 to 1.8 V | right at tt, 1.2 V, ss, 1.0 and 1.2 V and ff, 1.2 and 1.8 V; wrong at tt, 1.0 V, ff, 1.0 V and ss, 1.8 V; no start at tt, 1.8 V | 1 | not met | G |
+| Sensor count and its replica, 27 C, corner's supply | 54 (ss, 1.0 V), 86 (tt), 152 (ff, 1.8 V), each mapped to its replica | at most 1022, right replica | met | G |
+| VREF settles within 1% | 1.13 ms at tt, 1.2 V, 27 C; 0.34 ms at ss, 1.0 V, 0 C; 0.76 ms at ff, 1.8 V, 70 C; 3.20 ms at ss, 1.8 V, 27 C with the wrong replica; no figure at tt, 0 C | at most 5 ms | not met at tt, 0 C | G |
+| Peak current in calibration (stretch) | 1.77 uA at tt, 1.2 V; 0.63 uA at ss, 1.0 V, 0 C; 31.0 uA at ff, 1.8 V, 70 C | at most 2 uA | not met at 1.8 V and at ss and tt, 70 C | G |
 | Mismatch sigma of VREF, tt, 30 samples (stretch) | 0.26 mV | at most 5 mV | met | E |
 | Same at ss and ff, 1.2 V, 27 C, 30 samples each, every sample measured | 0.40 mV (ss, 89.04 to 90.62 mV), 0.31 mV (ff, 89.35 to 90.77 mV) | at most 5 mV | met | E |
-| Restart after done, tt (rows restart, restart_code) | done 1, same code 1 in run C, with both searches in the vb overshoot mode; with the revised osc_bias the run of two full searches passes 30 minutes and has no figure | 1 | not met | C |
-| Logic bench failures, reset unknowns | 0, 0 | 0 | met | C |
+| Restart after done, tt (rows restart, restart_code) | done 1, same code 1 (first search done at 0.28 ms, second 0.24 ms after the pulse) | 1 | met | G |
+| Logic bench failures, reset unknowns | 0, 0 | 0 | met | G |
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
-The whole bench at ss, 1.0 V, 0 C (run C) gives replica time constants of 5.3, 4.4 and 4.3 ms after the steps into the ss-, tt- and ff-sized replicas inside 30 ms windows, rings of 198 and 17.3 kHz, and clock edges of 9.8 ns (fast) and 12.5 ns (slow) into the real clock load of the synthesised search. The rings now drive each clock through a larger multi-finger stage, which gives edges of 1.22 ns or less there in scratch decks (doc/notes_ring_driver.rst); the whole bench has not been run at ss with it. The switch-over excursion at ff, 1.8 V, 70 C is 0.72 mV with the rings held off (doc/notes_switch_glitch.rst). The sensor cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). doc/whole_tt.png is from run A, before the precharge and the real clock loads.
+The slow ring carries two starving devices a stage, so the count is about 86 at tt and a search ends about 0.27 ms after reset at tt, 1.2 V (doc/notes_count_length.rst). The thresholds (82 and 90) sit at the geometric means of the counts at 1.2 V, 27 C (78, 86 and 94 from ss to ff). The count still follows the supply, because the slow ring slows at 1.8 V, and it cannot hold its decision from 0 to 70 C with two flavours at one gate bias in this kit (doc/notes_sensor_temperature.rst, doc/count_budget.rst). The precharge's output switches close after a delay, which removes the re-entry dip of the merged window (doc/notes_precharge.rst). doc/whole_tt.png is from an earlier run, before the precharge and the real clock loads.
 
-Bench run time on one thread: vref, tc and line under 1 minute each (run D; 30 mismatch samples of vref in 16 s on 8 cores, run E), ripple about 7 minutes and idle about 4 minutes (run C), startup 26 minutes at tt, 1.2 V and whole 27 minutes at tt (run F), startup at 1.8 V, sensor, restart and whole at ff past 30 minutes. The whole `signoff run` is far over its 100 CPU-minute budget (signoff/pending, simulation_time).
+Bench run time on one thread, with up to eight runs on the machine (run G): vref, tc and line under 1 minute each, startup about 12 minutes at tt, 1.2 V and 15 to 22 minutes at 1.8 V, sensor 10 to 22 minutes, whole about 15 minutes. The whole `signoff run` took 404 CPU minutes (62 minutes on 8 cores), four times its 100 CPU-minute budget (signoff/pending, simulation_time).
 
 ## Use
 
@@ -52,7 +53,7 @@ Two commands do all the work on a fresh machine with the tools listed below:
     make          # the whole circuit at typical (whole bench, tt), then build/plots/whole_tt.png of vref and both clocks
     make test     # leaf netlists, d_cosim library, pytest, then signoff run signoff/cumcornerref.toml
 
-At this commit the whole bench at tt takes about 27 minutes on one thread and gives works = 0 (signoff/pending, function_typ).
+At this commit the whole bench at tt takes about 15 minutes on one thread and gives works = 0, from its divider flops alone (signoff/pending, function_typ).
 
 `.ci/run` installs the Python packages of requirements.txt and Debian's make, git and patch, checks that the tools below are present, calls `make test` and prints signoff/pending.
 
