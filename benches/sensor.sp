@@ -23,10 +23,10 @@ xclk_fast clk_fast vdd 0 clock_pins count=12
 xclk_slow clk_slow vdd 0 clock_pins count=20
 
 * counts, not edges, are read here, so the default relative tolerance serves
+.option reltol=1e-3
+
 * the slow ring is slowest at 1.8 V, so ff at its own supply needs the longest run
 .param stop = {replica == 0 ? 0.45m : replica == 1 ? 0.4m : 1m}
-
-.option reltol=1e-3
 .tran 1n {stop} 0 2u
 
 .control

@@ -2,8 +2,8 @@ whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor en
 .include benches/fixture.spice
 .include spice/cumcornerref_analog.spice
 
-* ring window: about 20 slow-ring cycles, 1.5 ms at ss, 1.0 V, 0 C, 0.8 ms at tt and
-* 1.7 ms at ff, 1.8 V, 70 C; every fast-ring cycle in it costs seconds of CPU
+* ring window for about 20 slow-ring cycles at the corner; every fast-ring cycle in it
+* costs seconds of CPU
 .param ring_stop = {replica == 0 ? 0.5m : replica == 1 ? 0.35m : 0.75m}
 
 * replica windows of at least five time constants of the corner's replicas (5.3 ms at

@@ -77,6 +77,9 @@ def ring(flavour):
     for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vb"), ("ipin", "osc_en"), ("opin", "clk")]):
         s.pin(k, n, -200, -200 + 40 * i)
     starve = "nfet_01v8_lvt" if flavour == "lvt" else "nfet_01v8"
+    # the slow ring's starving device is doubled: the count falls from about 270 to 90
+    # at tt, so a search simulates a third of the ring cycles
+    parallel = 2 if flavour == "svt" else 1
     s.text("starved stages", 200, 40)
     for i in range(1, 6):
         inp = "x" if i == 1 else f"r{i-1}"
@@ -88,11 +91,9 @@ def ring(flavour):
             s.mos("Mne", "nfet_01v8", "m1", "osc_en", "s1", "vss", 0.42, 0.5, "enable in pull-down")
         else:
             s.mos(f"Mn{i}", "nfet_01v8", a, inp, f"s{i}", "vss", 0.42, 0.5)
-        # the slow ring's starving device is doubled: the count falls from about 270 to 90
-        # at tt, so a search simulates a third of the ring cycles
         s.mos(f"Ms{i}", starve, f"s{i}", "vb", "vss", "vss", 2.5, 20,
-              ("starving, W L 50 um2 for matching" + (", two in parallel" if flavour == "svt" else "")) if i == 1 else None,
-              mult=2 if flavour == "svt" else 1)
+              ("starving, W L 50 um2 for matching" + (", two in parallel" if parallel > 1 else "")) if i == 1 else None,
+              mult=parallel)
         s.mos(f"Mrp{i}", "pfet_01v8", f"r{i}", a, "vdd", "vdd", 0.42, 4,
               "long L limits crossbar" if i == 1 else None)
         s.mos(f"Mrn{i}", "nfet_01v8", f"r{i}", a, "vss", "vss", 0.42, 4)
