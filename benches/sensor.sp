@@ -25,13 +25,15 @@ xclk_slow clk_slow vdd 0 clock_pins count=20
 * counts, not edges, are read here, so the default relative tolerance serves
 .option reltol=1e-3
 
-* the slow ring is slowest at 1.8 V, so ff at its own supply needs the longest run
-.param stop = {replica == 0 ? 0.45m : replica == 1 ? 0.4m : 1m}
+* 23 slow cycles after osc_en: the slow ring is slowest at ss, about 46 us at 1.0 V
+.param stop = {replica == 0 ? 1.2m : 0.9m}
 .tran 1n {stop} 0 2u
 
 .control
-save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
+save v(clk_fast) v(clk_slow) v(xdut.xsensor.vb) v(xdut.xsensor.vc) v(xdut.xsensor.xfast.a1) v(xdut.xsensor.xslow.a1)
++ v(xdut.xsensor.xbias.nb) v(xdut.xsensor.xbias.vbc)
 run
-write sensor.raw v(clk_fast) v(clk_slow) v(xdut.xsensor.vb)
+write sensor.raw v(clk_fast) v(clk_slow) v(xdut.xsensor.vb) v(xdut.xsensor.vc) v(xdut.xsensor.xfast.a1) v(xdut.xsensor.xslow.a1)
++ v(xdut.xsensor.xbias.nb) v(xdut.xsensor.xbias.vbc)
 .endc
 .end

@@ -36,10 +36,10 @@ class Sch:
         s.lines.append(f"C {{{PR}/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={length}\nmodel={model}\nspiceprefix=X\nmult=1\n}}")
         s.lab(x, y - 30, plus); s.lab(x, y + 30, minus); s.lab(x - 20, y, body)
         if note: s.lines.append(f"T {{{note}}} {x - 60} {y + 40} 0 0 0.2 0.2 {{}}")
-    def pnp(s, name, model, c, b, e, note=None, m=1):
+    def cap(s, name, plus, minus, w, l, note=None):
         x, y = s.place()
-        s.lines.append(f"C {{{PR}/pnp_05v5.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\nm={m}\nspiceprefix=X\n}}")
-        s.lab(x + 20, y + 30, c); s.lab(x - 20, y, b); s.lab(x + 20, y - 30, e)
+        s.lines.append(f"C {{{PR}/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X}}")
+        s.lab(x, y - 30, plus); s.lab(x, y + 30, minus)
         if note: s.lines.append(f"T {{{note}}} {x - 60} {y + 40} 0 0 0.2 0.2 {{}}")
     def buf(s, name, cell, a, xo, vdd, vss, note=None):
         x, y = s.place()
@@ -48,6 +48,9 @@ class Sch:
         if note: s.lines.append(f"T {{{note}}} {x - 60} {y + 40} 0 0 0.2 0.2 {{}}")
     def text(s, t, x, y):
         s.lines.append(f"T {{{t}}} {x} {y} 0 0 0.3 0.3 {{}}")
+    def section(s, t):
+        s.col += -s.col % 8
+        s.text(t, 200, 40 + 200 * (s.col // 8))
     def write(s, path):
         open(path, "w").write("\n".join(s.lines) + "\n")
 
@@ -72,87 +75,113 @@ def sym(path, pins):
     L.append(f"T {{@name}} -40 -38 0 0 0.25 0.25 {{}}")
     open(path, "w").write("\n".join(L) + "\n")
 
+STAGES = 9
+# starving fingers a stage: 5 lvt and 16 svt fingers give the 40 and 24 fingers
+# a ring of the mismatch budget with room, and a count near 80 at tt
+FINGERS = {"lvt": 5, "svt": 16}
+
+
+def stage(s, index, inp, out, starve, fingers, length, load=True):
+    d, src = f"d{index}", f"s{index}"
+    first = index == 1
+    s.mos(f"Mp{index}", "pfet_01v8", out, inp, "vdd", "vdd", 3, 0.2,
+          "trips near vdd - 0.6 v, 7.6 mv sigma" if first else None)
+    s.mos(f"Mc{index}", "nfet_01v8_lvt", out, "vc", d, "vss", 2, 1,
+          "cascode holds the starving drain" if first else None)
+    s.mos(f"Ms{index}", starve, d, "vb", src, "vss", 20 * fingers, length,
+          "replica_tt bins, 20 um fingers" if first else None, nf=fingers)
+    s.mos(f"Mn{index}", "nfet_01v8", src, inp, "vss", "vss", 0.42, 0.15,
+          "switch below, so its charge goes to vss" if first else None)
+    s.mos(f"Mh{index}", "nfet_01v8", d, "en_b", "vss", "vss", 0.42, 0.15,
+          "starving drain held while off" if first else None)
+    if load:
+        s.cap(f"C{index}", out, "vdd", 8, 8, "load to vdd, so the fall does not follow the supply" if first else None)
+
+
 def ring(flavour):
     s = Sch()
-    for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vb"), ("ipin", "osc_en"), ("opin", "clk")]):
+    for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vb"), ("ipin", "vc"),
+                                ("ipin", "osc_en"), ("ipin", "en_b"), ("opin", "clk")]):
         s.pin(k, n, -200, -200 + 40 * i)
-    starve = "nfet_01v8_lvt" if flavour == "lvt" else "nfet_01v8"
-    # the slow ring's starving device is doubled: the count falls from about 270 to 90
-    # at tt, so a search simulates a third of the ring cycles
-    parallel = 2 if flavour == "svt" else 1
-    s.text("starved stages", 200, 40)
-    for i in range(1, 6):
-        inp = "x" if i == 1 else f"r{i-1}"
-        a = f"a{i}"
-        s.mos(f"Mp{i}", "pfet_01v8", a, inp, "vdd", "vdd", 0.42, 0.5, "unstarved pull-up" if i == 1 else None)
-        if i == 1:
-            s.mos("Mpe", "pfet_01v8", a, "osc_en", "vdd", "vdd", 0.42, 0.5, "holds a1 high when off")
-            s.mos("Mn1", "nfet_01v8", a, inp, "m1", "vss", 0.42, 0.5)
-            s.mos("Mne", "nfet_01v8", "m1", "osc_en", "s1", "vss", 0.42, 0.5, "enable in pull-down")
-        else:
-            s.mos(f"Mn{i}", "nfet_01v8", a, inp, f"s{i}", "vss", 0.42, 0.5)
-        s.mos(f"Ms{i}", starve, f"s{i}", "vb", "vss", "vss", 2.5, 20,
-              ("starving, W L 50 um2 for matching" + (", two in parallel" if parallel > 1 else "")) if i == 1 else None,
-              mult=parallel)
-        s.mos(f"Mrp{i}", "pfet_01v8", f"r{i}", a, "vdd", "vdd", 0.42, 4,
-              "long L limits crossbar" if i == 1 else None)
-        s.mos(f"Mrn{i}", "nfet_01v8", f"r{i}", a, "vss", "vss", 0.42, 4)
-    s.mos("Mxp", "pfet_01v8", "x", "r5", "vdd", "vdd", 0.42, 4, "odd inversion count")
-    s.mos("Mxn", "nfet_01v8", "x", "r5", "vss", "vss", 0.42, 4)
-    s.mos("Mxc", "pfet_01v8", "x", "osc_en", "vdd", "vdd", 0.42, 0.15, "clamps x high, clk low")
-    s.mos("Msp1", "pfet_01v8", "pm", "x", "vdd", "vdd", 0.42, 1, "schmitt, L 1 limits crossbar")
-    s.mos("Msp2", "pfet_01v8", "sh", "x", "pm", "vdd", 0.42, 1)
+    starve, length = ("nfet_01v8_lvt", 0.5) if flavour == "lvt" else ("nfet_01v8", 0.285)
+    fingers = FINGERS[flavour]
+
+    s.section("starved stages: only the fall is starved, the rise is a strong pull-up")
+    for i in range(1, STAGES + 1):
+        stage(s, i, f"a{STAGES}" if i == 1 else f"a{i - 1}", f"a{i}", starve, fingers, length)
+
+    s.section("off: a1 high and the even nodes low, so the ring starts with one edge")
+    s.mos("Mo1", "pfet_01v8", "a1", "osc_en", "vdd", "vdd", 0.42, 0.15, "a1 high while off")
+    for i in range(2, STAGES, 2):
+        s.mos(f"Mo{i}", "nfet_01v8", f"a{i}", "en_b", "vss", "vss", 0.42, 0.15, "even nodes low while off" if i == 2 else None)
+
+    s.section("tap: a stage without load, so t moves fast")
+    stage(s, "t", f"a{STAGES}", "t", starve, fingers, length, load=False)
+    s.mos("Mtx", "pfet_01v8", "t", "osc_en", "vdd", "vdd", 0.42, 0.15, "t high, clk low while off")
+    s.mos("Msp1", "pfet_01v8", "pm", "t", "vdd", "vdd", 0.42, 1, "schmitt, L 1 limits crossbar")
+    s.mos("Msp2", "pfet_01v8", "sh", "t", "pm", "vdd", 0.42, 1)
     s.mos("Msp3", "pfet_01v8", "vss", "sh", "pm", "vdd", 0.42, 1, "hysteresis feedback")
-    s.mos("Msn1", "nfet_01v8", "nm", "x", "vss", "vss", 0.42, 1)
-    s.mos("Msn2", "nfet_01v8", "sh", "x", "nm", "vss", 0.42, 1)
+    s.mos("Msn1", "nfet_01v8", "nm", "t", "vss", "vss", 0.42, 1)
+    s.mos("Msn2", "nfet_01v8", "sh", "t", "nm", "vss", 0.42, 1)
     s.mos("Msn3", "nfet_01v8", "vdd", "sh", "nm", "vss", 0.42, 1, "hysteresis feedback")
     s.buf("x1", "buf_2", "sh", "pre", "vdd", "vss", "kit buffer keeps the load on sh")
-    s.text("clock driver: the two stages of a pair of buf_16 as multi-finger devices", 200, 1040)
+    s.section("clock driver: the two stages of a pair of buf_16 as multi-finger devices")
     s.mos("Md1p", "pfet_01v8_hvt", "mid", "pre", "vdd", "vdd", 12, 0.15, "1.5 ns into 20 clock pins at ss, 1.0 v, 0 c", nf=12)
     s.mos("Md1n", "nfet_01v8", "mid", "pre", "vss", "vss", 7.8, 0.15, nf=12)
     s.mos("Md2p", "pfet_01v8_hvt", "clk", "mid", "vdd", "vdd", 32, 0.15, nf=32)
     s.mos("Md2n", "nfet_01v8", "clk", "mid", "vss", "vss", 20.8, 0.15, nf=32)
     return s
 
+
 def bias():
     s = Sch()
-    for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "osc_en"), ("opin", "vb")]):
+    for i, (k, n) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "osc_en"),
+                                ("opin", "vb"), ("opin", "vc"), ("opin", "en_b")]):
         s.pin(k, n, -200, -200 + 40 * i)
 
-    s.text("beta multiplier core, i = n ut ln4 / r, about 5 na", 200, 40)
-    s.mos("Mi1", "pfet_01v8", "en_b", "osc_en", "vdd", "vdd", 0.42, 0.15, "enable inverter")
-    s.mos("Mi2", "nfet_01v8", "en_b", "osc_en", "vss", "vss", 0.42, 0.15)
+    s.section("enable inverter, always on: long channels for leakage at ff, 1.8 v, 70 c")
+    s.mos("Mi1", "pfet_01v8", "en_b", "osc_en", "vdd", "vdd", 0.42, 1, "enable inverter")
+    s.mos("Mi2", "nfet_01v8", "en_b", "osc_en", "im", "vss", 0.42, 1, "stacked pull-down")
+    s.mos("Mi3", "nfet_01v8", "im", "osc_en", "vss", "vss", 0.42, 1)
+
+    s.section("beta multiplier core, i = n ut ln4 / r, about 5 na")
     s.mos("M1", "nfet_01v8", "vbc", "vbc", "vss", "vss", 1, 20, "small core settles in microseconds")
     for i, tag in enumerate("abcd"):
         s.mos(f"M2{tag}", "nfet_01v8", "nb", "vbc", "ns", "vss", 1, 20, "4x m1 for ln4" if i == 0 else None)
     for i in range(1, 13):
         s.res(f"R{i}", "res_xhigh_po_0p35", "ns" if i == 1 else f"r{i - 1}", "vss" if i == 12 else f"r{i}", "vss", 100,
               "12 x 100 um, about 9 Mohm" if i == 1 else None)
+    s.mos("Mcl", "nfet_01v8", "ns", "ns", "vss", "vss", 0.42, 1,
+          "clamp: the kit's xhigh_po voltage term turns negative past 700 v, where the solver can settle")
     s.mos("Mp1", "pfet_01v8_lvt", "vbc", "nb", "vdd", "vdd", 2, 4, "lvt keeps headroom at ss, 1.0 V")
     s.mos("Mp2", "pfet_01v8_lvt", "nb", "nb", "vdd", "vdd", 2, 4)
 
-    s.text("output: three copies into four diodes of 10 / 20 um", 200, 640)
-    for i, tag in enumerate("abc"):
-        s.mos(f"Mp3{tag}", "pfet_01v8_lvt", "vb", "nb", "vdd", "vdd", 2, 4,
-                 "3:4 matches vb of the single-diode bias" if i == 0 else None)
-    for i, tag in enumerate("abcd"):
-        s.mos(f"Mo{tag}", "nfet_01v8", "vb", "vb", "vss", "vss", 10, 20, "sets vb" if i == 0 else None)
+    s.section("vb: two copies into the slow ring's own starving bins")
+    for i, tag in enumerate("ab"):
+        s.mos(f"Mp3{tag}", "pfet_01v8_lvt", "vb", "nb", "vdd", "vdd", 2, 4, "about 2 na a finger" if i == 0 else None)
+    s.mos("Mo", "nfet_01v8", "vb", "vb", "vss", "vss", 100, 0.285, "5 fingers of the svt starving device", nf=5)
 
-    s.text("off: every node held", 200, 1040)
+    s.section("vc: one copy into the cascode's own device over an svt finger")
+    s.mos("Mp4", "pfet_01v8_lvt", "vc", "nb", "vdd", "vdd", 2, 4)
+    s.mos("Mcd", "nfet_01v8_lvt", "vc", "vc", "vm", "vss", 6, 1, "three ring cascodes wide")
+    s.mos("Mvd", "nfet_01v8", "vm", "vm", "vss", "vss", 40, 0.285, "two svt starving fingers", nf=2)
+
+    s.section("off: every node held")
     s.mos("Moff1", "pfet_01v8", "nb", "osc_en", "vdd", "vdd", 0.42, 0.15, "mirror gate to vdd")
     s.mos("Moff2", "nfet_01v8", "vb", "en_b", "vss", "vss", 0.42, 0.15, "vb to vss")
     s.mos("Moff3", "nfet_01v8", "vbc", "en_b", "vss", "vss", 0.42, 0.15, "core gate to vss")
+    s.mos("Moff4", "nfet_01v8", "vc", "en_b", "vss", "vss", 0.42, 0.15, "vc to vss, cascodes off")
 
-    s.text("start-up latch: st is set while off and cleared once vb is near its level", 200, 1240)
+    s.section("start-up latch: st is set while off and cleared once vb is near its level")
     s.mos("Mpre", "pfet_01v8", "st", "osc_en", "vdd", "vdd", 0.42, 0.15, "sets st while off")
     s.mos("Mip", "pfet_01v8", "stb", "st", "vdd", "vdd", 0.42, 1)
     s.mos("Min", "nfet_01v8", "stb", "st", "vss", "vss", 0.42, 1)
     s.mos("Mkc", "pfet_01v8_lvt", "kp", "nb", "vdd", "vdd", 1, 8, "keeper, 1/4 of the mirror current")
     s.mos("Mks", "pfet_01v8", "st", "stb", "kp", "vdd", 0.42, 0.5, "keeper off once cleared")
-    s.mos("Mdet", "nfet_01v8", "st", "vb", "vss", "vss", 20, 5, "clears st below the momentary level of vb")
+    s.mos("Mdet", "nfet_01v8", "st", "vb", "vss", "vss", 40, 0.285, "two diode fingers: clears st 40 mv below vb", nf=2)
     s.mos("Mh", "nfet_01v8", "st", "stb", "vss", "vss", 0.42, 8, "holds st low, weak so that mpre sets st when off")
 
-    s.text("start pull on the mirror gate, limited by 16 long devices that are always on", 200, 1640)
+    s.section("start pull on the mirror gate, limited by 16 long devices that are always on")
     s.mos("Msw", "nfet_01v8", "nb", "osc_en", "pa", "vss", 0.42, 0.5)
     s.mos("Mst", "nfet_01v8", "pa", "st", "pb", "vss", 0.42, 0.5)
     for i in range(1, 17):
@@ -165,6 +194,6 @@ if __name__ == "__main__":
     ring("lvt").write(f"{out}/osc_fast.sch")
     ring("svt").write(f"{out}/osc_slow.sch")
     bias().write(f"{out}/osc_bias.sch")
-    rp = [("vdd", "inout"), ("vss", "inout"), ("vb", "in"), ("osc_en", "in"), ("clk", "out")]
+    rp = [("vdd", "inout"), ("vss", "inout"), ("vb", "in"), ("vc", "in"), ("osc_en", "in"), ("en_b", "in"), ("clk", "out")]
     sym(f"{out}/osc_fast.sym", rp); sym(f"{out}/osc_slow.sym", rp)
-    sym(f"{out}/osc_bias.sym", [("vdd", "inout"), ("vss", "inout"), ("osc_en", "in"), ("vb", "out")])
+    sym(f"{out}/osc_bias.sym", [("vdd", "inout"), ("vss", "inout"), ("osc_en", "in"), ("vb", "out"), ("vc", "out"), ("en_b", "out")])

@@ -20,5 +20,11 @@ T {osc_en} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vb dir=out}
 L 4 60 0 80 0 {}
 T {vb} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vc dir=out}
+L 4 60 20 80 20 {}
+T {vc} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=en_b dir=out}
+L 4 60 40 80 40 {}
+T {en_b} 55 34 0 1 0.2 0.2 {}
 T {@symname} -40 65 0 0 0.25 0.25 {}
 T {@name} -40 -38 0 0 0.25 0.25 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
+B 4 -60 -20 60 120 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -17,11 +17,17 @@ T {vss} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vb dir=in}
 L 4 -80 40 -60 40 {}
 T {vb} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=osc_en dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=vc dir=in}
 L 4 -80 60 -60 60 {}
-T {osc_en} -55 54 0 0 0.2 0.2 {}
+T {vc} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=osc_en dir=in}
+L 4 -80 80 -60 80 {}
+T {osc_en} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=en_b dir=in}
+L 4 -80 100 -60 100 {}
+T {en_b} -55 94 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=clk dir=out}
 L 4 60 0 80 0 {}
 T {clk} 55 -6 0 1 0.2 0.2 {}
-T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@symname} -40 125 0 0 0.25 0.25 {}
 T {@name} -40 -38 0 0 0.25 0.25 {}
