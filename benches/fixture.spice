@@ -73,12 +73,12 @@ xclk_slow clk_slow div_slow vdd vss clock_load_slow
 .ends
 
 * calibration search through d_cosim; the deck defines the models calibration, to_logic and to_analog
-.subckt search_logic rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code1 code0 done vdd vss
-ain [rst_n clk_slow clk_fast] [rst_n_d clk_slow_d clk_fast_d] to_logic
-alogic [rst_n_d clk_slow_d clk_fast_d]
-+ [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d code1_d code0_d done_d] calibration
-aout [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d code1_d code0_d done_d]
-+ [osc_en_l en_ss_l en_tt_l en_ff_l sel_ss_l sel_tt_l sel_ff_l code1 code0 done] to_analog
+.subckt search_logic por_n rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code1 code0 done vdd vss
+ain [por_n rst_n clk_slow clk_fast] [por_n_d rst_n_d clk_slow_d clk_fast_d] to_logic
+alogic [por_n_d rst_n_d clk_slow_d clk_fast_d]
++ [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d pre_en_d code1_d code0_d done_d] calibration
+aout [osc_en_d en_ss_d en_tt_d en_ff_d sel_ss_d sel_tt_d sel_ff_d pre_en_d code1_d code0_d done_d]
++ [osc_en_l en_ss_l en_tt_l en_ff_l sel_ss_l sel_tt_l sel_ff_l pre_en_l code1 code0 done] to_analog
 
 * the logic's output cells drive the pins from the ip's supply
 xd_osc_en osc_en_l osc_en vdd vss pin_driver
@@ -88,4 +88,5 @@ xd_en_ff en_ff_l en_ff vdd vss pin_driver
 xd_sel_ss sel_ss_l sel_ss vdd vss pin_driver
 xd_sel_tt sel_tt_l sel_tt vdd vss pin_driver
 xd_sel_ff sel_ff_l sel_ff vdd vss pin_driver
+xd_pre_en pre_en_l pre_en vdd vss pin_driver
 .ends

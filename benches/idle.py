@@ -102,7 +102,7 @@ logic_deck = f"""idle logic: synthesised search as kit cells
 .temp {setting['temp']}
 
 vlogic vdd 0 {vdd}
-xlogic vdd 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code_1 code_0 done vdd 0 calibration_cells
+xlogic vdd vdd 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code_1 code_0 done vdd 0 calibration_cells
 
 .control
 set num_threads=1

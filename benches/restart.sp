@@ -8,12 +8,13 @@ vmeter vdd vdd_ip 0
 
 * host power-on reset, asserted again for 10 us at 1.5 ms
 vrst rst_n 0 pwl(0 0 30u 0 30.002u {vdd} 1.5m {vdd} 1.500002m 0 1.51m 0 1.510002m {vdd})
+vpor por_n 0 pwl(0 0 30u 0 30.002u {vdd})
 
 * calibration logic
 .model calibration d_cosim simulation="$ROOT/build/cosim/calibration_cosim.so" delay=1n
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.2n fall_delay=0.2n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=1n t_fall=1n
-xlogic rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff code1 code0 done vdd 0 search_logic
+xlogic por_n rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code1 code0 done vdd 0 search_logic
 
 xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load

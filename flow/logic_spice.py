@@ -14,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST_JSON = ROOT / "build" / "logic" / "calibration_synth.json"
 TOP = "calibration"
-PORTS = ["rst_n", "clk_slow", "clk_fast", "osc_en", "en_ss", "en_tt", "en_ff",
-         "sel_ss", "sel_tt", "sel_ff", "code[1]", "code[0]", "done"]
+PORTS = ["por_n", "rst_n", "clk_slow", "clk_fast", "osc_en", "en_ss", "en_tt", "en_ff",
+         "sel_ss", "sel_tt", "sel_ff", "pre_en", "code[1]", "code[0]", "done"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

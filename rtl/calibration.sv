@@ -1,6 +1,7 @@
 module calibration (
   input  logic       clk_fast,
   input  logic       clk_slow,
+  input  logic       por_n,
   input  logic       rst_n,
   output logic       osc_en,
   output logic       en_ss,
@@ -9,6 +10,7 @@ module calibration (
   output logic       sel_ss,
   output logic       sel_tt,
   output logic       sel_ff,
+  output logic       pre_en,
   output logic [1:0] code,
   output logic       done
 );
@@ -34,14 +36,20 @@ module calibration (
 
   localparam logic [9:0] COUNT_MAX = 10'h3ff;
 
+  // resets
+  // por_n clears the latched code as well; rst_n alone restarts a search and
+  // keeps the code, so that a restart switches no cold replica onto vref.
+  logic reset_n;
+  assign reset_n = rst_n & por_n;
+
   // ring gating
-  assign osc_en = rst_n & ~done;
+  assign osc_en = reset_n & ~done;
 
   // slow reset release
   logic [1:0] slow_sync;
 
-  always_ff @(posedge clk_slow or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk_slow or negedge reset_n)
+    if (!reset_n)
       slow_sync <= 2'b00;
     else
       slow_sync <= {slow_sync[0], 1'b1};
@@ -51,14 +59,14 @@ module calibration (
   logic [9:0] count;
   logic       window;
 
-  always_ff @(posedge clk_fast or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk_fast or negedge reset_n)
+    if (!reset_n)
       fast_sync <= 2'b00;
     else
       fast_sync <= {fast_sync[0], window};
 
-  always_ff @(posedge clk_fast or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk_fast or negedge reset_n)
+    if (!reset_n)
       count <= '0;
     else if (fast_sync[1] && count != COUNT_MAX)
       count <= count + 10'd1;
@@ -78,12 +86,11 @@ module calibration (
   logic [2:0] state;
   logic [3:0] cycles;
 
-  always_ff @(posedge clk_slow or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_slow or negedge reset_n)
+    if (!reset_n) begin
       state   <= RESET;
       cycles  <= '0;
       window  <= 1'b0;
-      code    <= CODE_TT;
       done    <= 1'b0;
     end else begin
       case (state)
@@ -114,8 +121,6 @@ module calibration (
         // three fast cycles, so the value has been still for at least that
         // slow cycle less three fast ones.
         SELECT: begin
-          if (cycles == '0)
-            code <= chosen;
           if (cycles == SELECT_LAST) begin
             state <= DONE;
             done  <= 1'b1;
@@ -130,6 +135,26 @@ module calibration (
       endcase
     end
 
+  // latched code
+  // The pick is held from the first edge of SELECT and becomes the code at its
+  // last edge, so an abort inside SELECT leaves the code of the last search.
+  logic [1:0] pick;
+  logic       latched;
+
+  always_ff @(posedge clk_slow or negedge por_n)
+    if (!por_n) begin
+      pick    <= CODE_TT;
+      code    <= CODE_TT;
+      latched <= 1'b0;
+    end else if (state == SELECT) begin
+      if (cycles == '0)
+        pick <= chosen;
+      if (cycles == SELECT_LAST) begin
+        code    <= pick;
+        latched <= 1'b1;
+      end
+    end
+
   // replica controls
   function automatic logic [2:0] replica(input logic [1:0] choice);
     case (choice)
@@ -139,18 +164,33 @@ module calibration (
     endcase
   endfunction
 
-  always_ff @(posedge clk_slow or negedge rst_n)
-    if (!rst_n) begin
-      {en_ss, en_tt, en_ff}    <= 3'b111;
+  always_ff @(posedge clk_slow or negedge reset_n)
+    if (!reset_n)
+      {en_ss, en_tt, en_ff} <= 3'b111;
+    else if (state == SELECT && cycles == SELECT_LAST)
+      {en_ss, en_tt, en_ff} <= replica(pick);
+    else if (state != SELECT && state != DONE)
+      {en_ss, en_tt, en_ff} <= 3'b111;
+
+  // The selects and the precharge enable leave only por_n's reset, so a restart
+  // keeps the latched replica alone on vref. In a search after done the new
+  // replica's switch closes a slow cycle before the old one opens.
+  always_ff @(posedge clk_slow or negedge por_n)
+    if (!por_n) begin
       {sel_ss, sel_tt, sel_ff} <= 3'b111;
+      pre_en                   <= 1'b1;
     end else if (state == SELECT) begin
-      if (cycles == '0)
-        {sel_ss, sel_tt, sel_ff} <= replica(chosen);
+      if (cycles == '0) begin
+        {sel_ss, sel_tt, sel_ff} <= latched ? replica(code) | replica(chosen) : replica(chosen);
+        pre_en                   <= 1'b0;
+      end
       if (cycles == SELECT_LAST)
-        {en_ss, en_tt, en_ff} <= replica(code);
-    end else if (state != DONE) begin
-      {en_ss, en_tt, en_ff}    <= 3'b111;
+        {sel_ss, sel_tt, sel_ff} <= replica(pick);
+    end else if (state == RESET && latched)
+      {sel_ss, sel_tt, sel_ff} <= replica(code);
+    else if (state != DONE && !latched) begin
       {sel_ss, sel_tt, sel_ff} <= 3'b111;
+      pre_en                   <= 1'b1;
     end
 
 endmodule

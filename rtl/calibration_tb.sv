@@ -13,16 +13,19 @@ module calibration_tb;
 
   logic       clk_fast;
   logic       clk_slow;
+  logic       por_n;
   logic       rst_n;
   logic       osc_en;
   logic       en_ss, en_tt, en_ff;
   logic       sel_ss, sel_tt, sel_ff;
+  logic       pre_en;
   logic [1:0] code;
   logic       done;
 
   calibration dut (
     .clk_fast (clk_fast),
     .clk_slow (clk_slow),
+    .por_n    (por_n),
     .rst_n    (rst_n),
     .osc_en   (osc_en),
     .en_ss    (en_ss),
@@ -31,6 +34,7 @@ module calibration_tb;
     .sel_ss   (sel_ss),
     .sel_tt   (sel_tt),
     .sel_ff   (sel_ff),
+    .pre_en   (pre_en),
     .code     (code),
     .done     (done)
   );
@@ -85,30 +89,61 @@ module calibration_tb;
   always @(posedge clk_fast) fast_edges++;
   always @(posedge clk_slow) slow_edges++;
 
+  // latched code as the host sees it
+  logic       latched = 1'b0;
+  logic [1:0] latched_code = 2'd1;
+
+  always @(negedge por_n) begin
+    latched = 1'b0;
+    latched_code = 2'd1;
+  end
+
   // output rules, sampled
-  logic [9:0] sampled;
+  logic [10:0] sampled;
+  logic [2:0]  selects;
 
   // Icarus can misreport $isunknown of a concatenation, so the outputs are
   // gathered into one vector first.
   always begin
     #97;
-    sampled = {osc_en, en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff, code, done};
+    sampled = {osc_en, en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff, pre_en, code, done};
+    selects = {sel_ss, sel_tt, sel_ff};
     if ($isunknown(sampled)) begin
       unknown_outputs++;
       fail("unknown output");
     end else begin
-      if (osc_en !== (rst_n & ~done))
-        fail("osc_en is not rst_n and not done");
+      if (osc_en !== (por_n & rst_n & ~done))
+        fail("osc_en is not por_n and rst_n and not done");
       if (code == 2'd3)
         fail("code 3");
       if (!done && {en_ss, en_tt, en_ff} != 3'b111)
         fail("a replica is off before done");
-      if (done && ({en_ss, en_tt, en_ff} != replica(code) || {sel_ss, sel_tt, sel_ff} != replica(code)))
+      if (done && ({en_ss, en_tt, en_ff} != replica(code) || selects != replica(code)))
         fail("enables or selects do not match the code after done");
-      if (!rst_n && (done || {en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff} != 6'b111111))
-        fail("outputs not at their reset values while rst_n is low");
+      if ((!rst_n || !por_n) && (done || {en_ss, en_tt, en_ff} != 3'b111))
+        fail("done or enables not at their reset values while reset is asserted");
+      if (!por_n && (selects != 3'b111 || !pre_en))
+        fail("selects not merged or precharge off while por_n is low");
+      if (done && pre_en)
+        fail("precharge on after done");
+      if (!latched && !done && pre_en != (selects == 3'b111))
+        fail($sformatf("search from power-up: precharge %b with selects %b", pre_en, selects));
+      if (latched && !done && pre_en)
+        fail("precharge on in a search after done");
+      if (latched && !done && ((selects & replica(latched_code)) == 3'b000 || $countones(selects) > 2))
+        fail($sformatf("search after done: selects %b with latched code %0d", selects, latched_code));
+      if (latched && !done && code !== latched_code)
+        fail("code moved before done in a search after done");
     end
   end
+
+  always @(posedge pre_en)
+    if (latched)
+      fail("precharge enabled in a search after done");
+
+  int select_changes = 0;
+
+  always @(sel_ss or sel_tt or sel_ff) select_changes++;
 
   // the chosen switch closes a slow cycle before the other replicas go off
   logic [2:0] selects_before;
@@ -121,21 +156,34 @@ module calibration_tb;
 
   always @(posedge done) begin
     #(SETTLE_NS);
-    if (selects_before != replica(code) || enables_before != 3'b111)
-      fail($sformatf("last cycle before done had selects %b and enables %b", selects_before, enables_before));
+    if (enables_before != 3'b111)
+      fail($sformatf("last cycle before done had enables %b", enables_before));
+    if (!latched && selects_before != replica(code))
+      fail($sformatf("search from power-up: last cycle before done had selects %b", selects_before));
+    if (latched && selects_before != (replica(latched_code) | replica(code)))
+      fail($sformatf("search after done: last cycle before done had selects %b for codes %0d and %0d",
+                     selects_before, latched_code, code));
+    latched = 1'b1;
+    latched_code = code;
   end
 
   task automatic check_reset_values(input string where);
     if (done !== 1'b0 || osc_en !== 1'b0)
-      fail($sformatf("%s: done or osc_en not cleared by rst_n", where));
-    if ({en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff} !== 6'b111111)
-      fail($sformatf("%s: replicas not all on and merged in reset", where));
+      fail($sformatf("%s: done or osc_en not cleared by reset", where));
+    if ({en_ss, en_tt, en_ff} !== 3'b111)
+      fail($sformatf("%s: replicas not all on in reset", where));
+    // an abort inside SELECT leaves that edge's selects until the next search moves them
+    if (!latched && pre_en !== ({sel_ss, sel_tt, sel_ff} == 3'b111))
+      fail($sformatf("%s: selects %b with precharge %b in reset from power-up", where, {sel_ss, sel_tt, sel_ff}, pre_en));
+    if (latched && (({sel_ss, sel_tt, sel_ff} & replica(latched_code)) == 3'b000 || pre_en !== 1'b0))
+      fail($sformatf("%s: selects %b, precharge %b in reset after done with code %0d", where, {sel_ss, sel_tt, sel_ff}, pre_en, latched_code));
     if (dut.count !== '0)
       fail($sformatf("%s: fast count not cleared", where));
   endtask
 
   task automatic release_and_count(input int limit, output int edges);
     edges = 0;
+    por_n = 1'b1;
     rst_n = 1'b1;
     while (edges < limit && !done) begin
       fork
@@ -158,10 +206,20 @@ module calibration_tb;
     logic [9:0] held;
     logic [2:0] held_enables;
     logic [2:0] held_selects;
+    logic       after_done;
+    logic       clean_start;
+    logic [1:0] previous;
+    int         changes;
+    string      kind;
 
+    after_done = latched;
+    previous = latched_code;
+    clean_start = {sel_ss, sel_tt, sel_ff} == (after_done ? replica(previous) : 3'b111);
+    changes = select_changes;
     fast_half_ns = SLOW_HALF_NS / ratio;
     release_and_count(EDGE_LIMIT, edges);
     count = int'(dut.count);
+    changes = select_changes - changes;
 
     if (!done) begin
       fail($sformatf("%s: no done after %0d slow edges", label, edges));
@@ -176,7 +234,13 @@ module calibration_tb;
         fail($sformatf("%s: count %0d for a ratio of %0.3f", label, count, ratio));
     end else if (count != COUNT_FULL)
       fail($sformatf("%s: count %0d did not saturate", label, count));
-    $display("%s: ratio %0.3f count %0d code %0d after %0d slow edges", label, ratio, count, code, edges);
+    if (after_done && clean_start && code == previous && changes != 0)
+      fail($sformatf("%s: selects moved %0d times with the code kept at %0d", label, changes, code));
+    if (after_done && clean_start && code != previous && changes != 2)
+      fail($sformatf("%s: selects moved %0d times from code %0d to %0d, 2 expected", label, changes, previous, code));
+    kind = after_done ? "after done" : "from power-up";
+    $display("%s: ratio %0.3f count %0d code %0d after %0d slow edges, %s, selects moved %0d times",
+             label, ratio, count, code, edges, kind, changes);
 
     // quiet after done, and deaf to late edges from a dying ring
     held = {en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff, code, done, osc_en};
@@ -208,12 +272,24 @@ module calibration_tb;
     check_reset_values(where);
   endtask
 
+  task automatic power_on_reset(input real width_ns, input string where);
+    por_n = 1'b0;
+    rst_n = 1'b0;
+    #(SETTLE_NS);
+    check_reset_values(where);
+    if (code !== 2'd1)
+      fail($sformatf("%s: code not cleared by por_n", where));
+    #(width_ns);
+    check_reset_values(where);
+  endtask
+
   real low_ratio, mid_ratio, high_ratio, full_ratio;
   int  aborted_edges;
 
   // Driven from an initial block, not a declaration, so that the step from
   // the unknown start value is a reset edge.
   initial begin
+    por_n = 1'b0;
     rst_n = 1'b0;
     clk_fast = 1'b0;
     clk_slow = 1'b0;
@@ -236,8 +312,10 @@ module calibration_tb;
     if (fast_edges != 0 || slow_edges != 0)
       fail($sformatf("rings ran while rst_n was low (%0d fast, %0d slow edges)", fast_edges, slow_edges));
 
-    // one search for each code
+    // one search from power-up, then searches after done for each code
     run_search(low_ratio, "low band");
+    assert_reset(10000, "after done");
+    run_search(low_ratio, "low band again");
     assert_reset(10000, "after done");
     run_search(mid_ratio, "middle band");
     assert_reset(10000, "after done");
@@ -255,6 +333,10 @@ module calibration_tb;
       run_search((COUNT_HIGH + step + 0.5) / 16.0, $sformatf("high threshold %0d", step));
     end
 
+    // power-on reset after done
+    power_on_reset(10000, "power-on after done");
+    run_search(high_ratio, "after power-on reset");
+
     // reset during COUNT, then a full search
     assert_reset(10000, "after done");
     fast_half_ns = SLOW_HALF_NS / mid_ratio;
@@ -265,7 +347,7 @@ module calibration_tb;
     assert_reset(50000, "during COUNT");
     run_search(mid_ratio, "after abort in COUNT");
 
-    // reset at every slow edge of a search
+    // reset at every slow edge of a search after done, and of one from power-up
     for (int edge_index = 1; edge_index < SEARCH_EDGES; edge_index++) begin
       assert_reset(10000, "after done");
       fast_half_ns = SLOW_HALF_NS / high_ratio;
@@ -276,6 +358,15 @@ module calibration_tb;
       assert_reset(20, $sformatf("abort after slow edge %0d", edge_index));
     end
     run_search(low_ratio, "after the last abort");
+
+    for (int edge_index = 1; edge_index < SEARCH_EDGES; edge_index++) begin
+      power_on_reset(10000, "power-on");
+      fast_half_ns = SLOW_HALF_NS / high_ratio;
+      release_and_count(edge_index, aborted_edges);
+      #(SLOW_HALF_NS / 2.0);
+      assert_reset(20, $sformatf("abort from power-up after slow edge %0d", edge_index));
+      run_search(mid_ratio, $sformatf("from power-up after an abort at slow edge %0d", edge_index));
+    end
 
     $finish;
   end
