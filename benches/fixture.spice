@@ -42,8 +42,8 @@ xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_1
 rfeed source vdd 10
 .ends
 
-* en and sel of the replica that the corner's replica parameter names
-.subckt corner_pins vdd vss en_ss en_tt en_ff sel_ss sel_tt sel_ff
+* en and sel of the replica that the corner's replica parameter names, precharge off
+.subckt corner_pins vdd vss en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en
 ecode_ss code_ss vss vdd vss {replica==0 ? 1 : 0}
 ecode_tt code_tt vss vdd vss {replica==1 ? 1 : 0}
 ecode_ff code_ff vss vdd vss {replica==2 ? 1 : 0}
@@ -53,16 +53,18 @@ xen_ff code_ff en_ff vdd vss pin_driver
 xsel_ss code_ss sel_ss vdd vss pin_driver
 xsel_tt code_tt sel_tt vdd vss pin_driver
 xsel_ff code_ff sel_ff vdd vss pin_driver
+xpre_en vss pre_en vdd vss pin_driver
 .ends
 
 * the tt-sized replica alone
-.subckt tt_pins vdd vss en_ss en_tt en_ff sel_ss sel_tt sel_ff
+.subckt tt_pins vdd vss en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en
 xen_tt vdd en_tt vdd vss pin_driver
 xsel_tt vdd sel_tt vdd vss pin_driver
 xen_ss vss en_ss vdd vss pin_driver
 xen_ff vss en_ff vdd vss pin_driver
 xsel_ss vss sel_ss vdd vss pin_driver
 xsel_ff vss sel_ff vdd vss pin_driver
+xpre_en vss pre_en vdd vss pin_driver
 .ends
 
 * sensor held off

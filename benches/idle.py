@@ -32,8 +32,9 @@ sources = [f"vosc_en osc_en_in 0 {pulse(50e-6, 150e-6)}"]
 for name in CODE_NAMES:
     sources.append(f"ven_{name} en_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(250e-6)))
     sources.append(f"vsel_{name} sel_{name}_in 0 " + (f"{vdd}" if name == chosen else held_until(200e-6)))
+sources.append(f"vpre_en pre_en_in 0 {held_until(200e-6)}")
 
-pins = ["osc_en"] + [f"{kind}_{name}" for name in CODE_NAMES for kind in ("en", "sel")]
+pins = ["osc_en", "pre_en"] + [f"{kind}_{name}" for name in CODE_NAMES for kind in ("en", "sel")]
 def simulate(name, text):
     """write a deck into the run folder and run ngspice on it, failing on any error"""
     (folder / f"{name}.sp").write_text(text)
@@ -57,7 +58,7 @@ xfeed source vdd supply_feed
 vmeter vdd vdd_ip 0
 {chr(10).join(sources)}
 {chr(10).join(f"xd_{pin} {pin}_in {pin} vdd 0 pin_driver" for pin in pins)}
-xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow

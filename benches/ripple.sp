@@ -6,9 +6,9 @@ ripple: 100 mv 1 mhz square ripple with 1 ns edges on the supply, through 10 ohm
 vsource source 0 pulse({vdd} {vdd+0.1} 20u 1n 1n 499n 1u)
 xfeed source vdd supply_feed
 vmeter vdd vdd_ip 0
-xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff corner_pins
+xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en corner_pins
 xoff vdd 0 osc_en clk_fast clk_slow sensor_off
-xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 
 * the run starts at full supply: the rail filter and the off bias start from their own levels,

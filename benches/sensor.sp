@@ -12,10 +12,11 @@ xd_en_ff vdd en_ff vdd 0 pin_driver
 xd_sel_ss vdd sel_ss vdd 0 pin_driver
 xd_sel_tt vdd sel_tt vdd 0 pin_driver
 xd_sel_ff vdd sel_ff vdd 0 pin_driver
+xd_pre_en vdd pre_en vdd 0 pin_driver
 vosc_en osc_en_in 0 pwl(0 0 30u 0 30.001u {vdd})
 xd_osc_en osc_en_in osc_en vdd 0 pin_driver
 
-xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 * the search's clock pins as the clocks see them, with no divider flop: nothing here
 * reads one, and at tt a run with them stopped on a collapsed time step

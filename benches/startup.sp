@@ -15,7 +15,7 @@ vrst rst_n 0 pwl(0 0 30u 0 30.002u {vdd})
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=1n t_fall=1n
 xlogic rst_n rst_n clk_slow clk_fast osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code1 code0 done vdd 0 search_logic
 
-xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd_ip 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 * the search's clock pins as the clocks see them; the divider flops of the other
 * benches are left out, because nothing here reads them and they cost a fifth of the run

@@ -22,7 +22,7 @@ AFTER_DONE = 4e-3
 QUIET = 1e-3
 AVERAGE = 1e-6
 END_TOLERANCE = 0.1e-3
-PINS = {0: "held 0 0 held 0 0", 1: "0 held 0 0 held 0", 2: "0 0 held 0 0 held"}
+PINS = {0: "held 0 0 held 0 0 0", 1: "0 held 0 0 held 0 0", 2: "0 0 held 0 0 held 0"}
 
 folder = run_folder()
 setting = corner()

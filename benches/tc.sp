@@ -4,9 +4,9 @@ tc: vref of the corner's replica from 0 to 70 c
 
 vsource source 0 {vdd}
 xfeed source vdd supply_feed
-xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff corner_pins
+xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en corner_pins
 xoff vdd 0 osc_en clk_fast clk_slow sensor_off
-xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 
 * one operating point a temperature: a dc sweep carried a false solution from one step to the next

@@ -5,14 +5,14 @@ vref: operating point of the corner's replica and of the tt-sized replica at 1.2
 vsource source 0 {vdd}
 xfeed source vdd supply_feed
 
-xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff corner_pins
+xpins vdd 0 en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en corner_pins
 xoff vdd 0 osc_en clk_fast clk_slow sensor_off
-xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 
-xfix_pins vdd 0 fix_en_ss fix_en_tt fix_en_ff fix_sel_ss fix_sel_tt fix_sel_ff tt_pins
+xfix_pins vdd 0 fix_en_ss fix_en_tt fix_en_ff fix_sel_ss fix_sel_tt fix_sel_ff fix_pre_en tt_pins
 xfix_off vdd 0 fix_osc_en fix_clk_fast fix_clk_slow sensor_off
-xfixed vdd 0 vref_fixed fix_en_ss fix_en_tt fix_en_ff fix_sel_ss fix_sel_tt fix_sel_ff fix_osc_en fix_clk_fast fix_clk_slow cumcornerref_analog
+xfixed vdd 0 vref_fixed fix_en_ss fix_en_tt fix_en_ff fix_sel_ss fix_sel_tt fix_sel_ff fix_pre_en fix_osc_en fix_clk_fast fix_clk_slow cumcornerref_analog
 xfix_load vref_fixed 0 vref_load
 
 * the rail filter's res_xhigh_po string can find a false operating point far above the rail

@@ -34,6 +34,7 @@ vsel_ss sel_ss_in 0 pwl(0 {vdd} {w2 + overlap} {vdd} {w2 + overlap + edge} 0
 vsel_tt sel_tt_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w2} 0 {w2 + edge} {vdd}
 + {w3 + overlap} {vdd} {w3 + overlap + edge} 0 {w4} 0 {w4 + edge} {vdd})
 vsel_ff sel_ff_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w3} 0 {w3 + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
+vpre_en pre_en_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0)
 xd_osc_en osc_en_in osc_en vdd 0 pin_driver
 xd_en_ss en_ss_in en_ss vdd 0 pin_driver
 xd_en_tt en_tt_in en_tt vdd 0 pin_driver
@@ -41,8 +42,9 @@ xd_en_ff en_ff_in en_ff vdd 0 pin_driver
 xd_sel_ss sel_ss_in sel_ss vdd 0 pin_driver
 xd_sel_tt sel_tt_in sel_tt vdd 0 pin_driver
 xd_sel_ff sel_ff_in sel_ff vdd 0 pin_driver
+xd_pre_en pre_en_in pre_en vdd 0 pin_driver
 
-xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff osc_en clk_fast clk_slow cumcornerref_analog
+xdut vdd 0 vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en osc_en clk_fast clk_slow cumcornerref_analog
 xload vref 0 vref_load
 xclk_fast clk_fast div_fast vdd 0 clock_load_fast
 xclk_slow clk_slow div_slow vdd 0 clock_load_slow

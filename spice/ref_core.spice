@@ -2,7 +2,7 @@
 * the including deck also includes the leaf netlists rail_filter, replica_ss, replica_tt,
 * replica_ff, tgate and precharge from spice/
 
-.subckt ref_core vdd vss vref en_ss en_tt en_ff sel_ss sel_tt sel_ff
+.subckt ref_core vdd vss vref en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en
 
 xfilter vdd vddf vss rail_filter
 
@@ -16,8 +16,8 @@ xgate_ss out_ss vref sel_ss vdd vss tgate
 xgate_tt out_tt vref sel_tt vdd vss tgate
 xgate_ff out_ff vref sel_ff vdd vss tgate
 
-* start-up precharge, on while every sel pin is high
-xprecharge vdd vss sel_ss sel_tt sel_ff vref stack_ss stack_tt stack_ff precharge
+* start-up precharge
+xprecharge vdd vss pre_en vref stack_ss stack_tt stack_ff precharge
 
 * vref filter, about 1 pF
 xcfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1

@@ -6,9 +6,7 @@ S {}
 E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -340 0 0 {name=p3 lab=sel_ss}
-C {ipin.sym} -200 -310 0 0 {name=p4 lab=sel_tt}
-C {ipin.sym} -200 -280 0 0 {name=p5 lab=sel_ff}
+C {ipin.sym} -200 -340 0 0 {name=p3 lab=pre_en}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=vref}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=stack_ss}
 C {iopin.sym} -200 -190 0 0 {name=p8 lab=stack_tt}
@@ -29,45 +27,9 @@ model=nfet_01v8
 spiceprefix=X
 comment="long channel for leakage at ff 70 c"}
 C {lab_pin.sym} 80 -430 0 1 {name=l1 lab=en_b}
-C {lab_pin.sym} 40 -400 0 0 {name=l2 lab=sel_ss}
-C {lab_pin.sym} 80 -370 0 1 {name=l3 lab=n1}
+C {lab_pin.sym} 40 -400 0 0 {name=l2 lab=pre_en}
+C {lab_pin.sym} 80 -370 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 80 -400 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -270 0 0 {name=M2
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="stack of the nand3"}
-C {lab_pin.sym} 80 -300 0 1 {name=l5 lab=n1}
-C {lab_pin.sym} 40 -270 0 0 {name=l6 lab=sel_tt}
-C {lab_pin.sym} 80 -240 0 1 {name=l7 lab=n2}
-C {lab_pin.sym} 80 -270 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -140 0 0 {name=M3
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="stack of the nand3"}
-C {lab_pin.sym} 80 -170 0 1 {name=l9 lab=n2}
-C {lab_pin.sym} 40 -140 0 0 {name=l10 lab=sel_ff}
-C {lab_pin.sym} 80 -110 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 80 -140 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -10 0 0 {name=M4
 W=0.42
 L=0.5
@@ -83,43 +45,9 @@ model=pfet_01v8
 spiceprefix=X
 comment="long channel for leakage at ff 70 c"}
 C {lab_pin.sym} 80 -40 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 40 -10 0 0 {name=l14 lab=sel_ss}
+C {lab_pin.sym} 40 -10 0 0 {name=l14 lab=pre_en}
 C {lab_pin.sym} 80 20 0 1 {name=l15 lab=en_b}
 C {lab_pin.sym} 80 -10 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 60 120 0 0 {name=M5
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 80 90 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 40 120 0 0 {name=l18 lab=sel_tt}
-C {lab_pin.sym} 80 150 0 1 {name=l19 lab=en_b}
-C {lab_pin.sym} 80 120 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=M6
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 380 -430 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 340 -400 0 0 {name=l22 lab=sel_ff}
-C {lab_pin.sym} 380 -370 0 1 {name=l23 lab=en_b}
-C {lab_pin.sym} 380 -400 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -270 0 0 {name=M7
 W=0.42
 L=0.5
@@ -150,7 +78,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
-comment="en high only while every sel is high"}
+comment="long channel for leakage at ff 70 c"}
 C {lab_pin.sym} 380 -170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 340 -140 0 0 {name=l30 lab=en_b}
 C {lab_pin.sym} 380 -110 0 1 {name=l31 lab=en}
