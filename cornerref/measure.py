@@ -148,6 +148,24 @@ def band_excursion(value, low, high):
     return float(max(0.0, np.max(value - high), np.max(low - value)))
 
 
+def excursion(time, value, before, start, stop):
+    """Deviation of largest magnitude from the value at time before, over start..stop, with its sign,
+    and that reference value. The window must lie inside the run and hold simulated points."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    if len(time) != len(value) or np.any(np.diff(time) < 0):
+        raise ValueError("time must rise and match the values")
+    if not (time[0] <= before <= start < stop <= time[-1]):
+        raise ValueError(f"reference {before} and window {start}..{stop} do not fit in the run {time[0]}..{time[-1]}")
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        raise ValueError(f"no simulated point in {start}..{stop}")
+    reference = float(np.interp(before, time, value))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)])) - reference
+    return float(samples[np.argmax(np.abs(samples))]), reference
+
+
 def peak_average(time, value, window, start=None, stop=None):
     """Largest average of value over any window of the given length between start and stop.
     The waveform is taken as piecewise linear between the simulator's own points and
