@@ -7,10 +7,10 @@ E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=pre_en}
-C {iopin.sym} -200 -250 0 0 {name=p6 lab=vref}
-C {iopin.sym} -200 -220 0 0 {name=p7 lab=stack_ss}
-C {iopin.sym} -200 -190 0 0 {name=p8 lab=stack_tt}
-C {iopin.sym} -200 -160 0 0 {name=p9 lab=stack_ff}
+C {iopin.sym} -200 -310 0 0 {name=p4 lab=vref}
+C {iopin.sym} -200 -280 0 0 {name=p5 lab=stack_ss}
+C {iopin.sym} -200 -250 0 0 {name=p6 lab=stack_tt}
+C {iopin.sym} -200 -220 0 0 {name=p7 lab=stack_ff}
 T {enable} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M1
 W=0.42
@@ -30,7 +30,7 @@ C {lab_pin.sym} 80 -430 0 1 {name=l1 lab=en_b}
 C {lab_pin.sym} 40 -400 0 0 {name=l2 lab=pre_en}
 C {lab_pin.sym} 80 -370 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 80 -400 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -10 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 60 -270 0 0 {name=M2
 W=0.42
 L=0.5
 nf=1
@@ -44,11 +44,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 comment="long channel for leakage at ff 70 c"}
-C {lab_pin.sym} 80 -40 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 40 -10 0 0 {name=l14 lab=pre_en}
-C {lab_pin.sym} 80 20 0 1 {name=l15 lab=en_b}
-C {lab_pin.sym} 80 -10 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -270 0 0 {name=M7
+C {lab_pin.sym} 80 -300 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 40 -270 0 0 {name=l6 lab=pre_en}
+C {lab_pin.sym} 80 -240 0 1 {name=l7 lab=en_b}
+C {lab_pin.sym} 80 -270 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -140 0 0 {name=M3
 W=0.42
 L=0.5
 nf=1
@@ -61,11 +61,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 1 {name=l25 lab=en}
-C {lab_pin.sym} 340 -270 0 0 {name=l26 lab=en_b}
-C {lab_pin.sym} 380 -240 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 380 -270 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -140 0 0 {name=M8
+C {lab_pin.sym} 80 -170 0 1 {name=l9 lab=en}
+C {lab_pin.sym} 40 -140 0 0 {name=l10 lab=en_b}
+C {lab_pin.sym} 80 -110 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 80 -140 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -10 0 0 {name=M4
 W=0.42
 L=0.5
 nf=1
@@ -77,14 +77,13 @@ ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-comment="long channel for leakage at ff 70 c"}
-C {lab_pin.sym} 380 -170 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 340 -140 0 0 {name=l30 lab=en_b}
-C {lab_pin.sym} 380 -110 0 1 {name=l31 lab=en}
-C {lab_pin.sym} 380 -140 0 1 {name=l32 lab=vdd}
-T {bias mirror} 300 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -10 0 0 {name=M9
+spiceprefix=X}
+C {lab_pin.sym} 80 -40 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 40 -10 0 0 {name=l14 lab=en_b}
+C {lab_pin.sym} 80 20 0 1 {name=l15 lab=en}
+C {lab_pin.sym} 80 -10 0 1 {name=l16 lab=vdd}
+T {bias} 300 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=M5
 W=2
 L=0.5
 nf=1
@@ -98,159 +97,206 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 comment="supply switch of the bias"}
-C {lab_pin.sym} 380 -40 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 340 -10 0 0 {name=l34 lab=hold}
-C {lab_pin.sym} 380 20 0 1 {name=l35 lab=head}
-C {lab_pin.sym} 380 -10 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 360 120 0 0 {name=M10
-W=2
-L=1
+C {lab_pin.sym} 380 -430 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 340 -400 0 0 {name=l18 lab=hold}
+C {lab_pin.sym} 380 -370 0 1 {name=l19 lab=head}
+C {lab_pin.sym} 380 -400 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -270 0 0 {name=M6
+W=8
+L=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
-comment="mirror input; its mismatch does not reach out"}
-C {lab_pin.sym} 380 90 0 1 {name=l37 lab=head}
-C {lab_pin.sym} 340 120 0 0 {name=l38 lab=bias}
-C {lab_pin.sym} 380 150 0 1 {name=l39 lab=bias}
-C {lab_pin.sym} 380 120 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=M11
-W=20
-L=1
-nf=10
+comment="lvt keeps bias high enough for m9 at ss, 1.0 v, 0 c; 32 um2 for the mirror's matching"}
+C {lab_pin.sym} 380 -300 0 1 {name=l21 lab=head}
+C {lab_pin.sym} 340 -270 0 0 {name=l22 lab=bias}
+C {lab_pin.sym} 380 -240 0 1 {name=l23 lab=bias}
+C {lab_pin.sym} 380 -270 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -140 0 0 {name=M7
+W=8
+L=4
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 380 -170 0 1 {name=l25 lab=head}
+C {lab_pin.sym} 340 -140 0 0 {name=l26 lab=bias}
+C {lab_pin.sym} 380 -110 0 1 {name=l27 lab=ref}
+C {lab_pin.sym} 380 -140 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -10 0 0 {name=M8
+W=5
+L=2
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="beta multiplier in weak inversion"}
+C {lab_pin.sym} 380 -40 0 1 {name=l29 lab=ref}
+C {lab_pin.sym} 340 -10 0 0 {name=l30 lab=ref}
+C {lab_pin.sym} 380 20 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 380 -10 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=M9
+W=40
+L=2
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="eight times m8 sets n kt/q ln 8 across r1"}
+C {lab_pin.sym} 380 90 0 1 {name=l33 lab=bias}
+C {lab_pin.sym} 340 120 0 0 {name=l34 lab=ref}
+C {lab_pin.sym} 380 150 0 1 {name=l35 lab=deg}
+C {lab_pin.sym} 380 120 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 250 0 0 {name=R1
+L=1000
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+comment="one segment, about 6 mohm: about 7 na a unit leg at ss, 1.0 v, 0 c and 15 na at ff, 1.8 v, 70 c"}
+C {lab_pin.sym} 360 220 0 0 {name=l37 lab=deg}
+C {lab_pin.sym} 360 280 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 340 250 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 380 0 0 {name=M10
+W=10
+L=0.5
+nf=1
 mult=1
 ad=2.9
-pd=22.9
-as=3.48
-ps=27.48
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-comment="ten times the input, feeds the output pair"}
-C {lab_pin.sym} 680 -430 0 1 {name=l41 lab=head}
-C {lab_pin.sym} 640 -400 0 0 {name=l42 lab=bias}
-C {lab_pin.sym} 680 -370 0 1 {name=l43 lab=gate}
-C {lab_pin.sym} 680 -400 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 -270 0 0 {name=M12
-W=10
-L=1
-nf=5
-mult=1
-ad=1.74
-pd=13.74
-as=1.74
-ps=13.74
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-comment="five times the input, feeds the stack level"}
-C {lab_pin.sym} 680 -300 0 1 {name=l45 lab=head}
-C {lab_pin.sym} 640 -270 0 0 {name=l46 lab=bias}
-C {lab_pin.sym} 680 -240 0 1 {name=l47 lab=level}
-C {lab_pin.sym} 680 -270 0 1 {name=l48 lab=vdd}
-T {bias sinks} 600 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -140 0 0 {name=M13
-W=940
-L=0.5
-nf=47
-mult=1
-ad=139.2
-pd=973.92
-as=139.2
-ps=973.92
+pd=20.58
+as=2.9
+ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
-comment="gate at out: about 16 times its zero-vgs current"}
-C {lab_pin.sym} 680 -170 0 1 {name=l49 lab=bias}
-C {lab_pin.sym} 640 -140 0 0 {name=l50 lab=out}
-C {lab_pin.sym} 680 -110 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 680 -140 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -10 0 0 {name=M14
-W=3000
-L=0.5
-nf=150
-mult=1
-ad=435
-pd=3043.5
-as=440.8
-ps=3084.08
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-comment="zero-vgs floor so the bias starts at a third of its final current"}
-C {lab_pin.sym} 680 -40 0 1 {name=l53 lab=bias}
-C {lab_pin.sym} 640 -10 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 680 20 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 680 -10 0 1 {name=l56 lab=vss}
-T {output pair} 600 60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 120 0 0 {name=M15
-W=2100
-L=1
-nf=105
-mult=1
-ad=307.4
-pd=2150.74
-as=307.4
-ps=2150.74
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-comment="about 120 times the squares of m16 sets out near 89 mv at 0 c"}
-C {lab_pin.sym} 680 90 0 1 {name=l57 lab=gate}
-C {lab_pin.sym} 640 120 0 0 {name=l58 lab=gate}
-C {lab_pin.sym} 680 150 0 1 {name=l59 lab=out}
-C {lab_pin.sym} 680 120 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -400 0 0 {name=M16
-W=70
+comment="zero-vgs floor, so no zero-current solution exists"}
+C {lab_pin.sym} 380 350 0 1 {name=l40 lab=bias}
+C {lab_pin.sym} 340 380 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 380 410 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 380 380 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -400 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+comment="holds bias low while the supply rises or hold falls, which starts the loop"}
+C {lab_pin.sym} 660 -430 0 0 {name=l44 lab=bias}
+C {lab_pin.sym} 660 -370 0 0 {name=l45 lab=vss}
+T {level pair} 900 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -400 0 0 {name=M11
+W=48
 L=4
-nf=7
+nf=6
 mult=1
-ad=11.6
-pd=82.32
-as=11.6
-ps=82.32
+ad=6.96
+pd=49.74
+as=9.28
+ps=66.32
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+comment="six units, so gate charges in about 0.1 ms at ss, 1.0 v, 0 c"}
+C {lab_pin.sym} 980 -430 0 1 {name=l46 lab=head}
+C {lab_pin.sym} 940 -400 0 0 {name=l47 lab=bias}
+C {lab_pin.sym} 980 -370 0 1 {name=l48 lab=gate}
+C {lab_pin.sym} 980 -400 0 1 {name=l49 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -270 0 0 {name=M12
+W=2000
+L=0.5
+nf=100
+mult=1
+ad=290
+pd=2029
+as=295.8
+ps=2070
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
-comment="280 um2 keeps the level mismatch near 0.3 mv sigma"}
-C {lab_pin.sym} 980 -430 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 940 -400 0 0 {name=l62 lab=gate}
-C {lab_pin.sym} 980 -370 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 980 -400 0 1 {name=l64 lab=vss}
-T {stack level} 900 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -270 0 0 {name=M17
-W=190
+comment="the ff-sized replica's lvt bin; 1000 um2 with m13 for a level sigma near 0.2 mv"}
+C {lab_pin.sym} 980 -300 0 1 {name=l50 lab=gate}
+C {lab_pin.sym} 940 -270 0 0 {name=l51 lab=gate}
+C {lab_pin.sym} 980 -240 0 1 {name=l52 lab=out}
+C {lab_pin.sym} 980 -270 0 1 {name=l53 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -140 0 0 {name=M13
+W=3960
+L=0.25
+nf=198
+mult=1
+ad=574.2
+pd=4017
+as=580
+ps=4058
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="l 0.25 gives the ff-sized replica's corner steps at 0 c; w centres out on it"}
+C {lab_pin.sym} 980 -170 0 1 {name=l54 lab=out}
+C {lab_pin.sym} 940 -140 0 0 {name=l55 lab=gate}
+C {lab_pin.sym} 980 -110 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 980 -140 0 1 {name=l57 lab=vss}
+T {stack level} 1200 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=M14
+W=16
+L=4
+nf=2
+mult=1
+ad=2.32
+pd=16.58
+as=4.64
+ps=33.16
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+comment="two units"}
+C {lab_pin.sym} 1280 -430 0 1 {name=l58 lab=head}
+C {lab_pin.sym} 1240 -400 0 0 {name=l59 lab=bias}
+C {lab_pin.sym} 1280 -370 0 1 {name=l60 lab=level}
+C {lab_pin.sym} 1280 -400 0 1 {name=l61 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -270 0 0 {name=M15
+W=820
 L=1
-nf=19
+nf=41
 mult=1
-ad=29
-pd=205.8
-as=29
-ps=205.8
+ad=121.8
+pd=852.2
+as=121.8
+ps=852.2
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="puts level at the ss and tt stack node at 0 c"}
-C {lab_pin.sym} 980 -300 0 1 {name=l65 lab=level}
-C {lab_pin.sym} 940 -270 0 0 {name=l66 lab=level}
-C {lab_pin.sym} 980 -240 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 980 -270 0 1 {name=l68 lab=vss}
-T {held while off} 900 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -140 0 0 {name=M18
+comment="puts level between the ff-sized replica's stack node at 1.0 and 1.8 v, ss, 0 c"}
+C {lab_pin.sym} 1280 -300 0 1 {name=l62 lab=level}
+C {lab_pin.sym} 1240 -270 0 0 {name=l63 lab=level}
+C {lab_pin.sym} 1280 -240 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1280 -270 0 1 {name=l65 lab=vss}
+T {held while off} 1500 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -400 0 0 {name=M16
 W=0.42
 L=0.5
 nf=1
@@ -263,12 +309,12 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="holds bias low while off, which also kicks the mirror on at enable"}
-C {lab_pin.sym} 980 -170 0 1 {name=l69 lab=bias}
-C {lab_pin.sym} 940 -140 0 0 {name=l70 lab=hold}
-C {lab_pin.sym} 980 -110 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 980 -140 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -10 0 0 {name=M19
+comment="holding bias low also kicks the loop at enable"}
+C {lab_pin.sym} 1580 -430 0 1 {name=l66 lab=bias}
+C {lab_pin.sym} 1540 -400 0 0 {name=l67 lab=hold}
+C {lab_pin.sym} 1580 -370 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 1580 -400 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -270 0 0 {name=M17
 W=0.42
 L=0.5
 nf=1
@@ -281,11 +327,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 980 -40 0 1 {name=l73 lab=gate}
-C {lab_pin.sym} 940 -10 0 0 {name=l74 lab=hold}
-C {lab_pin.sym} 980 20 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 980 -10 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 120 0 0 {name=M20
+C {lab_pin.sym} 1580 -300 0 1 {name=l70 lab=ref}
+C {lab_pin.sym} 1540 -270 0 0 {name=l71 lab=hold}
+C {lab_pin.sym} 1580 -240 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1580 -270 0 1 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -140 0 0 {name=M18
 W=0.42
 L=0.5
 nf=1
@@ -298,11 +344,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 980 90 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 940 120 0 0 {name=l78 lab=hold}
-C {lab_pin.sym} 980 150 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 980 120 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=M21
+C {lab_pin.sym} 1580 -170 0 1 {name=l74 lab=gate}
+C {lab_pin.sym} 1540 -140 0 0 {name=l75 lab=hold}
+C {lab_pin.sym} 1580 -110 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 1580 -140 0 1 {name=l77 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -10 0 0 {name=M19
 W=0.42
 L=0.5
 nf=1
@@ -315,12 +361,29 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1280 -430 0 1 {name=l81 lab=level}
-C {lab_pin.sym} 1240 -400 0 0 {name=l82 lab=hold}
-C {lab_pin.sym} 1280 -370 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1280 -400 0 1 {name=l84 lab=vss}
-T {switches} 1200 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -270 0 0 {name=M22
+C {lab_pin.sym} 1580 -40 0 1 {name=l78 lab=out}
+C {lab_pin.sym} 1540 -10 0 0 {name=l79 lab=hold}
+C {lab_pin.sym} 1580 20 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1580 -10 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 120 0 0 {name=M20
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 90 0 1 {name=l82 lab=level}
+C {lab_pin.sym} 1540 120 0 0 {name=l83 lab=hold}
+C {lab_pin.sym} 1580 150 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 1580 120 0 1 {name=l85 lab=vss}
+T {switches} 1800 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -400 0 0 {name=M21
 W=0.42
 L=1
 nf=1
@@ -334,11 +397,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 comment="minimum width cut-off switch, long for leakage into vref"}
-C {lab_pin.sym} 1280 -300 0 1 {name=l85 lab=out}
-C {lab_pin.sym} 1240 -270 0 0 {name=l86 lab=close}
-C {lab_pin.sym} 1280 -240 0 1 {name=l87 lab=vref}
-C {lab_pin.sym} 1280 -270 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=M23
+C {lab_pin.sym} 1880 -430 0 1 {name=l86 lab=out}
+C {lab_pin.sym} 1840 -400 0 0 {name=l87 lab=close}
+C {lab_pin.sym} 1880 -370 0 1 {name=l88 lab=vref}
+C {lab_pin.sym} 1880 -400 0 1 {name=l89 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -270 0 0 {name=M22
 W=0.42
 L=0.5
 nf=1
@@ -351,11 +414,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1280 -170 0 1 {name=l89 lab=level}
-C {lab_pin.sym} 1240 -140 0 0 {name=l90 lab=close}
-C {lab_pin.sym} 1280 -110 0 1 {name=l91 lab=stack_ss}
-C {lab_pin.sym} 1280 -140 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -10 0 0 {name=M24
+C {lab_pin.sym} 1880 -300 0 1 {name=l90 lab=level}
+C {lab_pin.sym} 1840 -270 0 0 {name=l91 lab=close}
+C {lab_pin.sym} 1880 -240 0 1 {name=l92 lab=stack_ss}
+C {lab_pin.sym} 1880 -270 0 1 {name=l93 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -140 0 0 {name=M23
 W=0.42
 L=0.5
 nf=1
@@ -368,11 +431,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1280 -40 0 1 {name=l93 lab=level}
-C {lab_pin.sym} 1240 -10 0 0 {name=l94 lab=close}
-C {lab_pin.sym} 1280 20 0 1 {name=l95 lab=stack_tt}
-C {lab_pin.sym} 1280 -10 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 120 0 0 {name=M25
+C {lab_pin.sym} 1880 -170 0 1 {name=l94 lab=level}
+C {lab_pin.sym} 1840 -140 0 0 {name=l95 lab=close}
+C {lab_pin.sym} 1880 -110 0 1 {name=l96 lab=stack_tt}
+C {lab_pin.sym} 1880 -140 0 1 {name=l97 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -10 0 0 {name=M24
 W=0.42
 L=0.5
 nf=1
@@ -385,12 +448,12 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1280 90 0 1 {name=l97 lab=level}
-C {lab_pin.sym} 1240 120 0 0 {name=l98 lab=close}
-C {lab_pin.sym} 1280 150 0 1 {name=l99 lab=stack_ff}
-C {lab_pin.sym} 1280 120 0 1 {name=l100 lab=vss}
-T {switch delay} 1500 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -400 0 0 {name=M26
+C {lab_pin.sym} 1880 -40 0 1 {name=l98 lab=level}
+C {lab_pin.sym} 1840 -10 0 0 {name=l99 lab=close}
+C {lab_pin.sym} 1880 20 0 1 {name=l100 lab=stack_ff}
+C {lab_pin.sym} 1880 -10 0 1 {name=l101 lab=vss}
+T {switch delay} 2100 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -400 0 0 {name=M25
 W=0.42
 L=20
 nf=1
@@ -403,12 +466,12 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
-comment="ten in series into c1 and c2 hold close low until out has settled"}
-C {lab_pin.sym} 1580 -430 0 1 {name=l101 lab=delay1}
-C {lab_pin.sym} 1540 -400 0 0 {name=l102 lab=en_b}
-C {lab_pin.sym} 1580 -370 0 1 {name=l103 lab=close}
-C {lab_pin.sym} 1580 -400 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -270 0 0 {name=M27
+comment="ten in series into c2 hold close low until out has settled"}
+C {lab_pin.sym} 2180 -430 0 1 {name=l102 lab=delay1}
+C {lab_pin.sym} 2140 -400 0 0 {name=l103 lab=en_b}
+C {lab_pin.sym} 2180 -370 0 1 {name=l104 lab=close}
+C {lab_pin.sym} 2180 -400 0 1 {name=l105 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -270 0 0 {name=M26
 W=0.42
 L=20
 nf=1
@@ -421,11 +484,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1580 -300 0 1 {name=l105 lab=delay2}
-C {lab_pin.sym} 1540 -270 0 0 {name=l106 lab=en_b}
-C {lab_pin.sym} 1580 -240 0 1 {name=l107 lab=delay1}
-C {lab_pin.sym} 1580 -270 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -140 0 0 {name=M28
+C {lab_pin.sym} 2180 -300 0 1 {name=l106 lab=delay2}
+C {lab_pin.sym} 2140 -270 0 0 {name=l107 lab=en_b}
+C {lab_pin.sym} 2180 -240 0 1 {name=l108 lab=delay1}
+C {lab_pin.sym} 2180 -270 0 1 {name=l109 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -140 0 0 {name=M27
 W=0.42
 L=20
 nf=1
@@ -438,11 +501,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1580 -170 0 1 {name=l109 lab=delay3}
-C {lab_pin.sym} 1540 -140 0 0 {name=l110 lab=en_b}
-C {lab_pin.sym} 1580 -110 0 1 {name=l111 lab=delay2}
-C {lab_pin.sym} 1580 -140 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -10 0 0 {name=M29
+C {lab_pin.sym} 2180 -170 0 1 {name=l110 lab=delay3}
+C {lab_pin.sym} 2140 -140 0 0 {name=l111 lab=en_b}
+C {lab_pin.sym} 2180 -110 0 1 {name=l112 lab=delay2}
+C {lab_pin.sym} 2180 -140 0 1 {name=l113 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -10 0 0 {name=M28
 W=0.42
 L=20
 nf=1
@@ -455,11 +518,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1580 -40 0 1 {name=l113 lab=delay4}
-C {lab_pin.sym} 1540 -10 0 0 {name=l114 lab=en_b}
-C {lab_pin.sym} 1580 20 0 1 {name=l115 lab=delay3}
-C {lab_pin.sym} 1580 -10 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 120 0 0 {name=M30
+C {lab_pin.sym} 2180 -40 0 1 {name=l114 lab=delay4}
+C {lab_pin.sym} 2140 -10 0 0 {name=l115 lab=en_b}
+C {lab_pin.sym} 2180 20 0 1 {name=l116 lab=delay3}
+C {lab_pin.sym} 2180 -10 0 1 {name=l117 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 120 0 0 {name=M29
 W=0.42
 L=20
 nf=1
@@ -472,11 +535,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1580 90 0 1 {name=l117 lab=delay5}
-C {lab_pin.sym} 1540 120 0 0 {name=l118 lab=en_b}
-C {lab_pin.sym} 1580 150 0 1 {name=l119 lab=delay4}
-C {lab_pin.sym} 1580 120 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -400 0 0 {name=M31
+C {lab_pin.sym} 2180 90 0 1 {name=l118 lab=delay5}
+C {lab_pin.sym} 2140 120 0 0 {name=l119 lab=en_b}
+C {lab_pin.sym} 2180 150 0 1 {name=l120 lab=delay4}
+C {lab_pin.sym} 2180 120 0 1 {name=l121 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 250 0 0 {name=M30
 W=0.42
 L=20
 nf=1
@@ -489,11 +552,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1880 -430 0 1 {name=l121 lab=delay6}
-C {lab_pin.sym} 1840 -400 0 0 {name=l122 lab=en_b}
-C {lab_pin.sym} 1880 -370 0 1 {name=l123 lab=delay5}
-C {lab_pin.sym} 1880 -400 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -270 0 0 {name=M32
+C {lab_pin.sym} 2180 220 0 1 {name=l122 lab=delay6}
+C {lab_pin.sym} 2140 250 0 0 {name=l123 lab=en_b}
+C {lab_pin.sym} 2180 280 0 1 {name=l124 lab=delay5}
+C {lab_pin.sym} 2180 250 0 1 {name=l125 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 380 0 0 {name=M31
 W=0.42
 L=20
 nf=1
@@ -506,11 +569,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1880 -300 0 1 {name=l125 lab=delay7}
-C {lab_pin.sym} 1840 -270 0 0 {name=l126 lab=en_b}
-C {lab_pin.sym} 1880 -240 0 1 {name=l127 lab=delay6}
-C {lab_pin.sym} 1880 -270 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -140 0 0 {name=M33
+C {lab_pin.sym} 2180 350 0 1 {name=l126 lab=delay7}
+C {lab_pin.sym} 2140 380 0 0 {name=l127 lab=en_b}
+C {lab_pin.sym} 2180 410 0 1 {name=l128 lab=delay6}
+C {lab_pin.sym} 2180 380 0 1 {name=l129 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -400 0 0 {name=M32
 W=0.42
 L=20
 nf=1
@@ -523,11 +586,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1880 -170 0 1 {name=l129 lab=delay8}
-C {lab_pin.sym} 1840 -140 0 0 {name=l130 lab=en_b}
-C {lab_pin.sym} 1880 -110 0 1 {name=l131 lab=delay7}
-C {lab_pin.sym} 1880 -140 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -10 0 0 {name=M34
+C {lab_pin.sym} 2480 -430 0 1 {name=l130 lab=delay8}
+C {lab_pin.sym} 2440 -400 0 0 {name=l131 lab=en_b}
+C {lab_pin.sym} 2480 -370 0 1 {name=l132 lab=delay7}
+C {lab_pin.sym} 2480 -400 0 1 {name=l133 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -270 0 0 {name=M33
 W=0.42
 L=20
 nf=1
@@ -540,11 +603,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1880 -40 0 1 {name=l133 lab=delay9}
-C {lab_pin.sym} 1840 -10 0 0 {name=l134 lab=en_b}
-C {lab_pin.sym} 1880 20 0 1 {name=l135 lab=delay8}
-C {lab_pin.sym} 1880 -10 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 120 0 0 {name=M35
+C {lab_pin.sym} 2480 -300 0 1 {name=l134 lab=delay9}
+C {lab_pin.sym} 2440 -270 0 0 {name=l135 lab=en_b}
+C {lab_pin.sym} 2480 -240 0 1 {name=l136 lab=delay8}
+C {lab_pin.sym} 2480 -270 0 1 {name=l137 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -140 0 0 {name=M34
 W=0.42
 L=20
 nf=1
@@ -557,11 +620,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1880 90 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 1840 120 0 0 {name=l138 lab=en_b}
-C {lab_pin.sym} 1880 150 0 1 {name=l139 lab=delay9}
-C {lab_pin.sym} 1880 120 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -400 0 0 {name=M36
+C {lab_pin.sym} 2480 -170 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 2440 -140 0 0 {name=l139 lab=en_b}
+C {lab_pin.sym} 2480 -110 0 1 {name=l140 lab=delay9}
+C {lab_pin.sym} 2480 -140 0 1 {name=l141 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 -10 0 0 {name=M35
 W=0.42
 L=0.5
 nf=1
@@ -574,16 +637,16 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2180 -430 0 1 {name=l141 lab=close}
-C {lab_pin.sym} 2140 -400 0 0 {name=l142 lab=en_b}
-C {lab_pin.sym} 2180 -370 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 2180 -400 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -240 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
-comment="one plate, so the switches close well before selection, 0.3 ms after reset at ss, 1.0 v, 0 c"}
-C {lab_pin.sym} 2160 -270 0 0 {name=l145 lab=close}
-C {lab_pin.sym} 2160 -210 0 0 {name=l146 lab=vss}
-T {hold} 1500 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M37
+C {lab_pin.sym} 2480 -40 0 1 {name=l142 lab=close}
+C {lab_pin.sym} 2440 -10 0 0 {name=l143 lab=en_b}
+C {lab_pin.sym} 2480 20 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 2480 -10 0 1 {name=l145 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 120 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+comment="one plate, so the switches close about 0.1 ms after enable at ss, 1.0 v, 0 c"}
+C {lab_pin.sym} 2460 90 0 0 {name=l146 lab=close}
+C {lab_pin.sym} 2460 150 0 0 {name=l147 lab=vss}
+T {hold} 2700 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -400 0 0 {name=M36
 W=0.42
 L=0.5
 nf=1
@@ -596,11 +659,11 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1580 270 0 1 {name=l147 lab=hold}
-C {lab_pin.sym} 1540 300 0 0 {name=l148 lab=en}
-C {lab_pin.sym} 1580 330 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 1580 300 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 300 0 0 {name=M38
+C {lab_pin.sym} 2780 -430 0 1 {name=l148 lab=hold}
+C {lab_pin.sym} 2740 -400 0 0 {name=l149 lab=en}
+C {lab_pin.sym} 2780 -370 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 2780 -400 0 1 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -270 0 0 {name=M37
 W=0.42
 L=0.5
 nf=1
@@ -614,11 +677,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 comment="out stays driven until the switches have opened"}
-C {lab_pin.sym} 1880 270 0 1 {name=l151 lab=hold}
-C {lab_pin.sym} 1840 300 0 0 {name=l152 lab=close}
-C {lab_pin.sym} 1880 330 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 1880 300 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 300 0 0 {name=M39
+C {lab_pin.sym} 2780 -300 0 1 {name=l152 lab=hold}
+C {lab_pin.sym} 2740 -270 0 0 {name=l153 lab=close}
+C {lab_pin.sym} 2780 -240 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 2780 -270 0 1 {name=l155 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -140 0 0 {name=M38
 W=0.42
 L=2
 nf=1
@@ -632,11 +695,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 comment="weak, so hold rises only once close is well below the switch threshold"}
-C {lab_pin.sym} 2180 270 0 1 {name=l155 lab=hold_mid}
-C {lab_pin.sym} 2140 300 0 0 {name=l156 lab=close}
-C {lab_pin.sym} 2180 330 0 1 {name=l157 lab=hold}
-C {lab_pin.sym} 2180 300 0 1 {name=l158 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 430 0 0 {name=M40
+C {lab_pin.sym} 2780 -170 0 1 {name=l156 lab=hold_mid}
+C {lab_pin.sym} 2740 -140 0 0 {name=l157 lab=close}
+C {lab_pin.sym} 2780 -110 0 1 {name=l158 lab=hold}
+C {lab_pin.sym} 2780 -140 0 1 {name=l159 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -10 0 0 {name=M39
 W=0.42
 L=0.5
 nf=1
@@ -649,7 +712,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2180 400 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 2140 430 0 0 {name=l160 lab=en}
-C {lab_pin.sym} 2180 460 0 1 {name=l161 lab=hold_mid}
-C {lab_pin.sym} 2180 430 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 2780 -40 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 2740 -10 0 0 {name=l161 lab=en}
+C {lab_pin.sym} 2780 20 0 1 {name=l162 lab=hold_mid}
+C {lab_pin.sym} 2780 -10 0 1 {name=l163 lab=vdd}
