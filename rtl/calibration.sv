@@ -164,31 +164,30 @@ module calibration (
     endcase
   endfunction
 
-  always_ff @(posedge clk_slow or negedge reset_n)
-    if (!reset_n)
-      {en_ss, en_tt, en_ff} <= 3'b111;
-    else if (state == SELECT && cycles == SELECT_LAST)
-      {en_ss, en_tt, en_ff} <= replica(pick);
-    else if (state != SELECT && state != DONE)
-      {en_ss, en_tt, en_ff} <= 3'b111;
-
-  // The selects and the precharge enable leave only por_n's reset, so a restart
-  // keeps the latched replica alone on vref. In a search after done the new
-  // replica's switch closes a slow cycle before the old one opens.
+  // The enables, selects and precharge enable leave only por_n's reset, so a
+  // restart keeps the latched replica alone on vref and turns on no cold one,
+  // whose charge drawn from vddf would dip vref. In a search after done a new
+  // replica is enabled and switched in a slow cycle before the old one goes.
   always_ff @(posedge clk_slow or negedge por_n)
     if (!por_n) begin
+      {en_ss, en_tt, en_ff}    <= 3'b111;
       {sel_ss, sel_tt, sel_ff} <= 3'b111;
       pre_en                   <= 1'b1;
     end else if (state == SELECT) begin
       if (cycles == '0) begin
+        {en_ss, en_tt, en_ff}    <= latched ? replica(code) | replica(chosen) : 3'b111;
         {sel_ss, sel_tt, sel_ff} <= latched ? replica(code) | replica(chosen) : replica(chosen);
         pre_en                   <= 1'b0;
       end
-      if (cycles == SELECT_LAST)
+      if (cycles == SELECT_LAST) begin
+        {en_ss, en_tt, en_ff}    <= replica(pick);
         {sel_ss, sel_tt, sel_ff} <= replica(pick);
-    end else if (state == RESET && latched)
+      end
+    end else if (state == RESET && latched) begin
+      {en_ss, en_tt, en_ff}    <= replica(code);
       {sel_ss, sel_tt, sel_ff} <= replica(code);
-    else if (state != DONE && !latched) begin
+    end else if (state != DONE && !latched) begin
+      {en_ss, en_tt, en_ff}    <= 3'b111;
       {sel_ss, sel_tt, sel_ff} <= 3'b111;
       pre_en                   <= 1'b1;
     end

@@ -116,12 +116,14 @@ module calibration_tb;
         fail("osc_en is not por_n and rst_n and not done");
       if (code == 2'd3)
         fail("code 3");
-      if (!done && {en_ss, en_tt, en_ff} != 3'b111)
-        fail("a replica is off before done");
+      if (!latched && !done && {en_ss, en_tt, en_ff} != 3'b111)
+        fail("a replica is off before done in a search from power-up");
+      if (latched && !done && {en_ss, en_tt, en_ff} != selects)
+        fail($sformatf("search after done: enables %b with selects %b", {en_ss, en_tt, en_ff}, selects));
       if (done && ({en_ss, en_tt, en_ff} != replica(code) || selects != replica(code)))
         fail("enables or selects do not match the code after done");
-      if ((!rst_n || !por_n) && (done || {en_ss, en_tt, en_ff} != 3'b111))
-        fail("done or enables not at their reset values while reset is asserted");
+      if ((!rst_n || !por_n) && done)
+        fail("done while reset is asserted");
       if (!por_n && (selects != 3'b111 || !pre_en))
         fail("selects not merged or precharge off while por_n is low");
       if (done && pre_en)
@@ -156,8 +158,10 @@ module calibration_tb;
 
   always @(posedge done) begin
     #(SETTLE_NS);
-    if (enables_before != 3'b111)
-      fail($sformatf("last cycle before done had enables %b", enables_before));
+    if (!latched && enables_before != 3'b111)
+      fail($sformatf("search from power-up: last cycle before done had enables %b", enables_before));
+    if (latched && enables_before != (replica(latched_code) | replica(code)))
+      fail($sformatf("search after done: last cycle before done had enables %b", enables_before));
     if (!latched && selects_before != replica(code))
       fail($sformatf("search from power-up: last cycle before done had selects %b", selects_before));
     if (latched && selects_before != (replica(latched_code) | replica(code)))
@@ -170,8 +174,10 @@ module calibration_tb;
   task automatic check_reset_values(input string where);
     if (done !== 1'b0 || osc_en !== 1'b0)
       fail($sformatf("%s: done or osc_en not cleared by reset", where));
-    if ({en_ss, en_tt, en_ff} !== 3'b111)
-      fail($sformatf("%s: replicas not all on in reset", where));
+    if (!latched && {en_ss, en_tt, en_ff} !== 3'b111)
+      fail($sformatf("%s: replicas not all on in reset from power-up", where));
+    if (latched && {en_ss, en_tt, en_ff} !== {sel_ss, sel_tt, sel_ff})
+      fail($sformatf("%s: enables %b and selects %b differ in reset after done", where, {en_ss, en_tt, en_ff}, {sel_ss, sel_tt, sel_ff}));
     // an abort inside SELECT leaves that edge's selects until the next search moves them
     if (!latched && pre_en !== ({sel_ss, sel_tt, sel_ff} == 3'b111))
       fail($sformatf("%s: selects %b with precharge %b in reset from power-up", where, {sel_ss, sel_tt, sel_ff}, pre_en));

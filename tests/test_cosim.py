@@ -52,11 +52,10 @@ def test_first_search_latches_the_code_of_its_count(figures, codes):
     assert figures["clocks_stopped"] == 1
 
 
-def test_reset_after_done_keeps_the_latched_replica_until_select(figures, codes):
+def test_reset_after_done_keeps_the_latched_replica_alone_until_select(figures, codes):
     first, second = codes
     assert figures["done_cleared"] == 1
-    assert figures["enables_restart"] == 7
-    assert figures["selects_restart_search"] == 4 >> first
+    assert figures["enables_restart"] == figures["selects_restart_search"] == 4 >> first
     assert figures["precharge_restart"] == 0
 
 

@@ -1,0 +1,77 @@
+Restart after done
+==================
+
+Failure
+-------
+
+With rst_n as the search's only reset, its asynchronous reset raised every
+en and sel pin at once, at power-up and after done alike. After done the two
+replicas that were off joined vref with their out nodes near 0 V, and the
+precharge, enabled by the AND of the sel pins, then pulled vref to its own
+level. In a held-pin transient of ref_core at ss, 1.0 V, 0 C VREF fell to
+37 mV and was back only 0.5 ms later (earlier precharge cell, schematic,
+seed 1).
+
+Keeping the latched replica alone on vref through a restart needs a state
+that rst_n does not clear, and rst_n cannot also set that state at power-up.
+A flop that rst_n leaves alone powers up unknown. Icarus reports it as an
+unknown output, and in silicon a random start would skip the precharge in
+some power-ups.
+
+A first version of the new sequence still turned every replica on at the
+restart, as at power-up. The two cold replicas then drew their charge from
+vddf, which dipped by 156 mV, and VREF fell by 1.57 mV (2.2%) at ss, 1.0 V,
+0 C with the code unchanged (scratch transient of ref_core from its done
+state, schematic, pins through buf_1 drivers).
+
+Fix
+---
+
+The search has a second asynchronous input, por_n, from the host's power-on
+reset. rst_n alone clears done, the state machine, the counter and the
+synchronisers, which restarts the rings and the search. The enables, the
+selects, pre_en, the code and a latched flag leave only por_n's reset.
+
+================================  ==========  ==============  ======  ==============
+Reset                             en          sel             pre_en  code
+================================  ==========  ==============  ======  ==============
+por_n low                         all on      all on          on      1 (tt-sized)
+rst_n low before any done         all on      all on          on      1 (tt-sized)
+rst_n low after done              latched     latched         off     latched
+================================  ==========  ==============  ======  ==============
+
+In a search after done the enables and selects stay at the latched code. At
+the first edge of SELECT the replica of the new count is enabled and switched
+in beside the latched one, and at the last edge, with done, the latched one
+is switched out and disabled. With the same code no pin moves. A search from
+power-up runs as before, every replica merged and precharged until the first
+edge of SELECT. The code changes only at the last edge of SELECT, so a reset
+inside SELECT leaves the code of the last completed search. An rst_n pulse
+inside SELECT of a search from power-up leaves that edge's selects until the
+first slow edge of the next search merges them again.
+
+In the startup bench the host's power-on reset drives both inputs. The
+restart bench and the d_cosim check release por_n once and pulse rst_n. A
+host with one reset line can tie por_n to rst_n, and every reset is then a
+search from power-up.
+
+Results
+-------
+
+The self-checking bench checks the enables, selects and pre_en of both kinds
+of search at every sampled point, counts the moves of the selects in each
+search after done (none with the same code, two with another), and aborts
+both kinds at every slow edge. It gives no failure and no unknown output in
+Verilator and in Icarus (``make -f rtl/cosim.mk logic_bench`` and
+``signoff sim signoff/cumcornerref.toml logic``). The d_cosim check
+(tests/test_cosim.py) restarts from a count of 72 to one of 320, codes 0 and
+2 under the present thresholds, and sees pre_en high only in the first
+search and the first code's replica alone on vref during the second.
+
+In the scratch transient above, a restart with the code kept moves no pin and
+VREF does not move. A restart that moves the code from 2 to 0 at ss, 1.0 V,
+0 C switches in a replica whose nodes have been up for one slow cycle, and
+VREF falls by 21.4 mV and 2 ms later still lies 23 mV below the new
+replica's 88.65 mV. A code change after
+done is therefore a settling of its own, as a search from power-up without
+the precharge would be.
