@@ -6,8 +6,8 @@ vsource source 0 pwl(0 0 10u {vdd})
 xfeed source vdd supply_feed
 vmeter vdd vdd_ip 0
 
-* host power-on reset, asserted again for 10 us at 1.5 ms
-vrst rst_n 0 pwl(0 0 30u 0 30.002u {vdd} 1.5m {vdd} 1.500002m 0 1.51m 0 1.510002m {vdd})
+* host power-on reset, then rst_n asserted again for 10 us at 4 ms, once vref has settled
+vrst rst_n 0 pwl(0 0 30u 0 30.002u {vdd} 4m {vdd} 4.000002m 0 4.01m 0 4.010002m {vdd})
 vpor por_n 0 pwl(0 0 30u 0 30.002u {vdd})
 
 * calibration logic
@@ -29,7 +29,7 @@ xclk_slow clk_slow vdd 0 clock_pins count=20
 
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
-tran 1n 3.5m 0 2u
+tran 1n 6m 0 2u
 write restart.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
 .endc
 .end

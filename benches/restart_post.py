@@ -6,8 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from cornerref import corner, count_rising, crossings, emit, excursion, read_raw, require_transistors, run_folder
 
-PULSE = 1.5e-3
-RELEASE = 1.51e-3
+PULSE = 4e-3
+RELEASE = 4.01e-3
 QUIET = 0.5e-3
 # the window runs on past the second done to take in the switch edges of its last slow cycle
 AFTER_DONE = 20e-6

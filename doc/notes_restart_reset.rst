@@ -68,8 +68,18 @@ Verilator and in Icarus (``make -f rtl/cosim.mk logic_bench`` and
 2 under the present thresholds, and sees pre_en high only in the first
 search and the first code's replica alone on vref during the second.
 
-In the scratch transient above, a restart with the code kept moves no pin and
-VREF does not move. A restart that moves the code from 2 to 0 at ss, 1.0 V,
+The restart bench pulses rst_n at 4 ms, once VREF has settled, and measures
+VREF's largest excursion from its value just before the pulse until 20 us
+after the second done. At tt, 1.2 V, 27 C (``signoff sim
+signoff/cumcornerref.toml restart -j 1 --corner tt --samples 0 --at
+temp=27``, schematic, present rings) both searches pick code 1, the second
+is done 0.24 ms after the pulse, and the excursion is 0.0084 mV (0.009% of
+VREF). The same run at ss, 1.0 V, 0 C (``--corner ss --at temp=0``) picks
+code 0 twice and gives 0.58 mV (0.72%), but there VREF is still settling
+towards the ss-sized replica at 4 ms (79.93 mV against 88.65 mV), and the
+figure is that approach, about 1.8 mV/ms, over the 0.32 ms of the second
+search. In the scratch transient above, a restart with the code kept moves
+no pin and VREF does not move. A restart that moves the code from 2 to 0 at ss, 1.0 V,
 0 C switches in a replica whose nodes have been up for one slow cycle, and
 VREF falls by 21.4 mV and 2 ms later still lies 23 mV below the new
 replica's 88.65 mV. A code change after
