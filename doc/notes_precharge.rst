@@ -243,9 +243,12 @@ the precharge cannot follow, and the level's own 0.25 mV.
 
 The level is that of the ff-sized replica, because with fixed thresholds the
 search picks code 2 at 0 C at every process corner (see the note on the
-sensor's temperature). If the search picks the tt-sized replica at ss or tt,
-0 C instead, the level lies 7.7 to 8.5 mV below its VREF and the settle row
-fails there.
+sensor's temperature). If the search picks another code at ss or tt, 0 C,
+the level misses its VREF by 7.6 to 8.5 mV (tt-sized) or 17 to 19 mV
+(ss-sized), and the settle row fails there. The present rings do pick code 0
+at ss, 1.0 V, 0 C (restart bench at that corner), and the scratch transient
+above with code 0 there settles only at 14.8 ms, where the previous cell,
+whose level sat at 89.4 mV, gave 0.34 ms.
 
 In the startup bench at tt, 1.2 V, 27 C (``signoff sim
 signoff/cumcornerref.toml startup -j 1 --corner tt --samples 0 --at vdd=1.2
