@@ -37,7 +37,7 @@ module calibration (
   localparam logic [9:0] COUNT_MAX = 10'h3ff;
 
   // resets
-  // por_n clears the latched code as well; rst_n alone restarts a search and
+  // por_n clears the latched code as well. rst_n alone restarts a search and
   // keeps the code, so that a restart switches no cold replica onto vref.
   logic reset_n;
   assign reset_n = rst_n & por_n;

@@ -86,21 +86,21 @@ def precharge():
     s.group("bias")
     s.mos("M5", p, "head", "hold", "vdd", "vdd", 2, 0.5, note="supply switch of the bias")
     s.mos("M6", pl, "bias", "bias", "head", "vdd", 8, 4,
-          note="lvt keeps bias high enough for m9 at ss, 1.0 v, 0 c; 32 um2 for the mirror's matching")
+          note="lvt leaves m9 its drain voltage at ss, 1.0 v, 0 c, and 32 um2 matches the legs")
     s.mos("M7", pl, "ref", "bias", "head", "vdd", 8, 4)
     s.mos("M8", n, "ref", "ref", "vss", "vss", 5, 2, note="beta multiplier in weak inversion")
     s.mos("M9", n, "bias", "ref", "deg", "vss", 40, 2, 8, note="eight times m8 sets n kt/q ln 8 across r1")
     s.res("R1", "res_xhigh_po_0p35", "deg", "vss", "vss", 1000,
-          note="one segment, about 6 mohm: about 7 na a unit leg at ss, 1.0 v, 0 c and 15 na at ff, 1.8 v, 70 c")
+          note="one segment, about 6 mohm, for about 7 na a unit leg at ss, 1.0 v, 0 c")
     s.mos("M10", nl, "bias", "vss", "vss", "vss", 10, 0.5, note="zero-vgs floor, so no zero-current solution exists")
     s.cap("C1", "bias", "vss", 20, note="holds bias low while the supply rises or hold falls, which starts the loop")
 
     s.group("level pair")
     s.mos("M11", pl, "gate", "bias", "head", "vdd", 48, 4, 6, note="six units, so gate charges in about 0.1 ms at ss, 1.0 v, 0 c")
     s.mos("M12", nl, "gate", "gate", "out", "vss", 2000, 0.5, 100,
-          note="the ff-sized replica's lvt bin; 1000 um2 with m13 for a level sigma near 0.2 mv")
+          note="the ff-sized replica's lvt bin, 1000 um2 like m13 for a level sigma near 0.25 mv")
     s.mos("M13", n, "out", "gate", "vss", "vss", 3960, 0.25, 198,
-          note="l 0.25 gives the ff-sized replica's corner steps at 0 c; w centres out on it")
+          note="l 0.25 steps with the ff-sized replica over corners at 0 c, w centres out on it")
 
     s.group("stack level")
     s.mos("M14", pl, "level", "bias", "head", "vdd", 16, 4, 2, note="two units")

@@ -114,7 +114,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
-comment="lvt keeps bias high enough for m9 at ss, 1.0 v, 0 c; 32 um2 for the mirror's matching"}
+comment="lvt leaves m9 its drain voltage at ss, 1.0 v, 0 c, and 32 um2 matches the legs"}
 C {lab_pin.sym} 380 -300 0 1 {name=l21 lab=head}
 C {lab_pin.sym} 340 -270 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 380 -240 0 1 {name=l23 lab=bias}
@@ -177,7 +177,7 @@ L=1000
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
-comment="one segment, about 6 mohm: about 7 na a unit leg at ss, 1.0 v, 0 c and 15 na at ff, 1.8 v, 70 c"}
+comment="one segment, about 6 mohm, for about 7 na a unit leg at ss, 1.0 v, 0 c"}
 C {lab_pin.sym} 360 220 0 0 {name=l37 lab=deg}
 C {lab_pin.sym} 360 280 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 340 250 0 0 {name=l39 lab=vss}
@@ -235,7 +235,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
-comment="the ff-sized replica's lvt bin; 1000 um2 with m13 for a level sigma near 0.2 mv"}
+comment="the ff-sized replica's lvt bin, 1000 um2 like m13 for a level sigma near 0.25 mv"}
 C {lab_pin.sym} 980 -300 0 1 {name=l50 lab=gate}
 C {lab_pin.sym} 940 -270 0 0 {name=l51 lab=gate}
 C {lab_pin.sym} 980 -240 0 1 {name=l52 lab=out}
@@ -253,7 +253,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="l 0.25 gives the ff-sized replica's corner steps at 0 c; w centres out on it"}
+comment="l 0.25 steps with the ff-sized replica over corners at 0 c, w centres out on it"}
 C {lab_pin.sym} 980 -170 0 1 {name=l54 lab=out}
 C {lab_pin.sym} 940 -140 0 0 {name=l55 lab=gate}
 C {lab_pin.sym} 980 -110 0 1 {name=l56 lab=vss}
