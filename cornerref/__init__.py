@@ -13,9 +13,10 @@ from .measure import (
     window_mean,
     worst,
 )
-from .figures import emit
+from .figures import Figures, emit
 from .search import CODES, code_for, count_window, read_thresholds
-from .bench import BenchError, corner, require_transistors, run_folder
+from .bench import BenchError, MeasurementError, corner, require_transistors, run_folder
+from .operating import OperatingPointError, held_operating_points
 
 __all__ = [
     "RawError",
@@ -34,10 +35,14 @@ __all__ = [
     "window_mean",
     "worst",
     "emit",
+    "Figures",
     "BenchError",
+    "MeasurementError",
     "corner",
     "require_transistors",
     "run_folder",
+    "OperatingPointError",
+    "held_operating_points",
     "CODES",
     "code_for",
     "count_window",

@@ -3,7 +3,14 @@ import re
 from pathlib import Path
 
 
+REPLICAS = (0, 1, 2)
+
+
 class BenchError(RuntimeError):
+    pass
+
+
+class MeasurementError(BenchError):
     pass
 
 
@@ -24,7 +31,15 @@ def corner():
     values["vdd"] = float(values["vdd"])
     values["temp"] = float(values["temp"])
     replica = os.environ.get("SIGNOFF_REPLICA")
-    values["replica"] = int(float(replica)) if replica is not None else None
+    if replica is None:
+        raise BenchError("SIGNOFF_REPLICA is not set, so the corner names no replica")
+    try:
+        number = float(replica)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_REPLICA is not a number ({replica!r})") from None
+    if number not in REPLICAS:
+        raise BenchError(f"SIGNOFF_REPLICA names no replica ({replica!r})")
+    values["replica"] = int(number)
     return values
 
 
