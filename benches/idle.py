@@ -14,8 +14,6 @@ MEASURE = (2.0e-3, 3.0e-3)
 folder = run_folder()
 setting = corner()
 vdd = setting["vdd"]
-if setting["replica"] not in (0, 1, 2):
-    raise SystemExit("the corner carries no replica parameter")
 chosen = CODE_NAMES[setting["replica"]]
 
 
@@ -84,8 +82,10 @@ for clock in ("clk_fast", "clk_slow"):
     if traces[f"v({clock})"][tail].max() > 0.1 * vdd:
         raise SystemExit(f"{clock} is not held low after the sensor is disabled")
 
-# the logic's leakage from the typical Liberty, as the row defines it
-leakage = subprocess.run([sys.executable, str(ROOT / "flow" / "leakage.py")], cwd=ROOT, capture_output=True, text=True)
+# the logic's leakage from the typical Liberty, as the row defines it; each run
+# synthesises into its own folder, because the corners run at the same time
+logic_folder = folder / "logic"
+leakage = subprocess.run([sys.executable, str(ROOT / "flow" / "leakage.py"), str(logic_folder)], cwd=ROOT, capture_output=True, text=True)
 match = re.search(r"^logic_leak_na\s*=\s*([0-9.eE+-]+)", leakage.stdout, re.M)
 if leakage.returncode != 0 or match is None:
     raise SystemExit("the logic's leakage figure could not be made:\n" + leakage.stdout + leakage.stderr)
@@ -93,7 +93,7 @@ logic = float(match.group(1)) * 1e-9
 
 # the synthesised cells as transistors at this corner, rst_n high and both clocks held low
 cells = folder / "calibration_cells.spice"
-typed = subprocess.run([sys.executable, str(ROOT / "flow" / "logic_spice.py"), str(cells)], cwd=ROOT, capture_output=True, text=True)
+typed = subprocess.run([sys.executable, str(ROOT / "flow" / "logic_spice.py"), str(cells), str(logic_folder)], cwd=ROOT, capture_output=True, text=True)
 if typed.returncode != 0:
     raise SystemExit("the synthesised netlist could not be typed out:\n" + typed.stdout + typed.stderr)
 logic_deck = f"""idle logic: synthesised search as kit cells

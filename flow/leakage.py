@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Synthesise the calibration logic onto sky130_fd_sc_hd and sum its leakage.
 
-The figure is taken from the typical Liberty at its own 1.80 V, so it bounds
-the leakage at the 1.2 V operating point from above.
+python3 flow/leakage.py [FOLDER]
+
+The netlists go to FOLDER (build/logic by default), so runs that synthesise at the
+same time each name their own. The figure is taken from the typical Liberty at its
+own 1.80 V, so it bounds the leakage at the 1.2 V operating point from above.
 """
 
 import json
@@ -15,9 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "calibration"
 LIBERTY_VOLTAGE = 1.80
-OUT_DIR = ROOT / "build" / "logic"
-NETLIST = OUT_DIR / "calibration_synth.v"
-NETLIST_JSON = OUT_DIR / "calibration_synth.json"
+DEFAULT_FOLDER = ROOT / "build" / "logic"
 
 # probes, and the low-power cells with their extra supply pins
 DONT_USE = ["sky130_fd_sc_hd__probe_p_8", "sky130_fd_sc_hd__probec_p_8",
@@ -30,7 +31,7 @@ def liberty_path():
             / "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
-def yosys_script(liberty):
+def yosys_script(liberty, netlist, netlist_json):
     dont_use = " ".join(f"-dont_use {name}" for name in DONT_USE)
     return "\n".join([
         f"read_liberty -lib {liberty}",
@@ -41,8 +42,8 @@ def yosys_script(liberty):
         "opt_clean -purge",
         "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
         "check -assert -mapped",
-        f"write_verilog -noattr -noexpr {NETLIST}",
-        f"write_json {NETLIST_JSON}",
+        f"write_verilog -noattr -noexpr {netlist}",
+        f"write_json {netlist_json}",
     ]) + "\n"
 
 
@@ -75,30 +76,35 @@ def netlist_cells(path):
 
 
 def main():
+    if len(sys.argv) > 2:
+        print("usage: leakage.py [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(sys.argv[1]).resolve() if len(sys.argv) == 2 else DEFAULT_FOLDER
+    netlist, netlist_json = folder / "calibration_synth.v", folder / "calibration_synth.json"
     liberty = liberty_path()
     if not liberty.is_file():
         print(f"error: Liberty not found: {liberty}", file=sys.stderr)
         return 1
-    OUT_DIR.mkdir(parents=True, exist_ok=True)
-    for stale in (NETLIST, NETLIST_JSON):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (netlist, netlist_json):
         stale.unlink(missing_ok=True)
 
-    script = OUT_DIR / "leakage.ys"
-    script.write_text(yosys_script(liberty))
-    log = OUT_DIR / "leakage_yosys.log"
+    script = folder / "leakage.ys"
+    script.write_text(yosys_script(liberty, netlist, netlist_json))
+    log = folder / "leakage_yosys.log"
     environment = dict(os.environ, TMPDIR="/tmp")
     with log.open("w") as handle:
         result = subprocess.run(["yosys", "-q", "-s", str(script)], cwd=ROOT,
                                 env=environment, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not NETLIST_JSON.is_file():
+    if result.returncode != 0 or not netlist_json.is_file():
         print(log.read_text(), file=sys.stderr)
         print(f"error: yosys failed with status {result.returncode}", file=sys.stderr)
         return 1
 
     try:
         leakage = cell_leakage(liberty)
-        counts = netlist_cells(NETLIST_JSON)
+        counts = netlist_cells(netlist_json)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

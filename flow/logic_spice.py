@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Type out the synthesised search (build/logic/calibration_synth.json, from
-flow/leakage.py) as a SPICE subcircuit of sky130_fd_sc_hd cells.
+"""Type out the synthesised search (calibration_synth.json in the folder that
+flow/leakage.py wrote, build/logic by default) as a SPICE subcircuit of
+sky130_fd_sc_hd cells.
 
-python3 flow/logic_spice.py OUTPUT.spice
+python3 flow/logic_spice.py OUTPUT.spice [FOLDER]
 """
 
 import json
@@ -12,7 +13,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST_JSON = ROOT / "build" / "logic" / "calibration_synth.json"
+DEFAULT_FOLDER = ROOT / "build" / "logic"
 TOP = "calibration"
 PORTS = ["rst_n", "clk_slow", "clk_fast", "osc_en", "en_ss", "en_tt", "en_ff",
          "sel_ss", "sel_tt", "sel_ff", "code[1]", "code[0]", "done"]
@@ -70,13 +71,14 @@ def subcircuit(design, library):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: logic_spice.py OUTPUT.spice", file=sys.stderr)
+    if len(sys.argv) not in (2, 3):
+        print("usage: logic_spice.py OUTPUT.spice [FOLDER]", file=sys.stderr)
         return 2
+    folder = Path(sys.argv[2]) if len(sys.argv) == 3 else DEFAULT_FOLDER
     library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
                / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
     try:
-        design = json.loads(NETLIST_JSON.read_text())
+        design = json.loads((folder / "calibration_synth.json").read_text())
         text = subcircuit(design, library)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
