@@ -1,14 +1,19 @@
-whole: replica chosen on pins, stepped ss, tt, ff and merged, with the sensor enabled and disabled
+whole: replica chosen on pins, from the precharge to the corner's replica, the other two, merged and alone, with the sensor enabled and disabled
 .include benches/fixture.spice
 .include spice/cumcornerref_analog.spice
 
-* ring window for about 20 slow-ring cycles at the corner; every fast-ring cycle in it
-* costs seconds of CPU
-.param ring_stop = {replica == 0 ? 0.5m : replica == 1 ? 0.35m : 0.75m}
+* windows of each corner; the ring window holds 20 slow-ring cycles after osc_en rises
+* at 50 us, with every fast-ring cycle in it costing seconds of CPU, and each replica
+* window holds at least five time constants of the corner's replicas
+* ss, 1.0 V, 0 C: slow ring at 76.7 kHz, first edge 36 us after osc_en; tau up to 5.4 ms
+.param ring_ss = 0.38m window_ss = 30m
+* tt, 1.2 V, 27 C: slow ring at 97 kHz, first edge 15 us after osc_en; tau 0.33 ms
+.param ring_tt = 0.29m window_tt = 3m
+* ff, 1.8 V, 70 C: slow ring at 33 kHz, first edge 22 us after osc_en; tau under 1 ms
+.param ring_ff = 0.68m window_ff = 8m
+.param ring_stop = {replica == 0 ? ring_ss : replica == 1 ? ring_tt : ring_ff}
+.param window = {replica == 0 ? window_ss : replica == 1 ? window_tt : window_ff}
 
-* replica windows of at least five time constants of the corner's replicas (5.3 ms at
-* ss, 0 C; under 2.1 ms at tt and ff); whole_post.py holds the same table
-.param window = {replica == 0 ? 30m : replica == 1 ? 12m : 8m}
 .param w1 = {ring_stop + 50u}
 .param w2 = {w1 + window}
 .param w3 = {w1 + 2 * window}
@@ -23,17 +28,28 @@ xfeed source vdd supply_feed
 
 vosc_en osc_en_in 0 pwl(0 0 50u 0 {50u + edge} {vdd} {ring_stop} {vdd} {ring_stop + edge} 0)
 
-* every replica stays enabled, so each out node holds its own level, and each switch
-* closes 10 us before the previous one opens; the merge adds the nearest level first, and
-* in the last window the tt replica is left alone
-ven_ss en_ss_in 0 pwl(0 {vdd} {w5 + 2 * overlap} {vdd} {w5 + 2 * overlap + edge} 0)
-ven_tt en_tt_in 0 {vdd}
-ven_ff en_ff_in 0 pwl(0 {vdd} {w5 + 2 * overlap} {vdd} {w5 + 2 * overlap + edge} 0)
-vsel_ss sel_ss_in 0 pwl(0 {vdd} {w2 + overlap} {vdd} {w2 + overlap + edge} 0
-+ {w4 + 50 * overlap} 0 {w4 + 50 * overlap + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
-vsel_tt sel_tt_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w2} 0 {w2 + edge} {vdd}
-+ {w3 + overlap} {vdd} {w3 + overlap + edge} 0 {w4} 0 {w4 + edge} {vdd})
-vsel_ff sel_ff_in 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w3} 0 {w3 + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
+* replica roles: own is the corner's replica, second and third the other two in the order
+* ss, tt, ff. Every replica is selected while the rings run, so the precharge holds vref.
+* The corner's replica is then selected alone, as the search does, and each further switch
+* closes 10 us before the previous one opens. The merge closes the precharge again, and the
+* last window leaves the corner's replica alone with the others disabled.
+.param own = {replica}
+.param second = {replica == 0 ? 1 : 0}
+.param third = {replica == 2 ? 1 : 2}
+vown_sel own_sel 0 pwl(0 {vdd} {w2 + overlap} {vdd} {w2 + overlap + edge} 0 {w4} 0 {w4 + edge} {vdd})
+vsecond_sel second_sel 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w2} 0 {w2 + edge} {vdd}
++ {w3 + overlap} {vdd} {w3 + overlap + edge} 0 {w4} 0 {w4 + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
+vthird_sel third_sel 0 pwl(0 {vdd} {w1} {vdd} {w1 + edge} 0 {w3} 0 {w3 + edge} {vdd} {w5} {vdd} {w5 + edge} 0)
+vother_en other_en 0 pwl(0 {vdd} {w5 + 2 * overlap} {vdd} {w5 + 2 * overlap + edge} 0)
+
+* each pin input follows its replica's role; the braces are pasted into the expression
+* as text, so each coefficient stands in its own parentheses
+ben_ss en_ss_in 0 v = ({own == 0 ? vdd : 0}) + ({own == 0 ? 0 : 1}) * v(other_en)
+ben_tt en_tt_in 0 v = ({own == 1 ? vdd : 0}) + ({own == 1 ? 0 : 1}) * v(other_en)
+ben_ff en_ff_in 0 v = ({own == 2 ? vdd : 0}) + ({own == 2 ? 0 : 1}) * v(other_en)
+bsel_ss sel_ss_in 0 v = ({own == 0 ? 1 : 0}) * v(own_sel) + ({second == 0 ? 1 : 0}) * v(second_sel) + ({third == 0 ? 1 : 0}) * v(third_sel)
+bsel_tt sel_tt_in 0 v = ({own == 1 ? 1 : 0}) * v(own_sel) + ({second == 1 ? 1 : 0}) * v(second_sel) + ({third == 1 ? 1 : 0}) * v(third_sel)
+bsel_ff sel_ff_in 0 v = ({own == 2 ? 1 : 0}) * v(own_sel) + ({second == 2 ? 1 : 0}) * v(second_sel) + ({third == 2 ? 1 : 0}) * v(third_sel)
 xd_osc_en osc_en_in osc_en vdd 0 pin_driver
 xd_en_ss en_ss_in en_ss vdd 0 pin_driver
 xd_en_tt en_tt_in en_tt vdd 0 pin_driver
@@ -56,9 +72,12 @@ xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 .tran 1n {stop} 0 50u
 
 .control
-option reltol=1e-3
-save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
+* a kit flop's internal nodes hold a few fC, so at the default chgtol of 1e-14 the step
+* ignores them and the dividers toggle off their clock edges; trapezoidal steps at
+* 1e-17 still flipped them at ff, 1.8 V, 70 C, and gear at 1e-16 left them quiet
+option reltol=1e-3 chgtol=1e-16 method=gear
+save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow) v(en_ss) v(en_tt) v(en_ff) v(sel_ss) v(sel_tt) v(sel_ff)
 run
-write whole.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow)
+write whole.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow) v(en_ss) v(en_tt) v(en_ff) v(sel_ss) v(sel_tt) v(sel_ff)
 .endc
 .end
