@@ -16,7 +16,7 @@ from .measure import (
 from .figures import Figures, emit
 from .search import CODES, code_for, count_window, read_thresholds
 from .bench import BenchError, MeasurementError, corner, require_transistors, run_folder
-from .operating import OperatingPointError, held_operating_points
+from .operating import OperatingPointError, held_operating_points, held_responses
 
 __all__ = [
     "RawError",
@@ -43,6 +43,7 @@ __all__ = [
     "run_folder",
     "OperatingPointError",
     "held_operating_points",
+    "held_responses",
     "CODES",
     "code_for",
     "count_window",

@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 from .bench import BenchError
+from .rawfile import RawError, read_raw
 
 ANALYSES = (".tran", ".op", ".dc", ".ac", ".noise", ".tf", ".pz", ".disto", ".sens",
             ".ic", ".nodeset", ".save", ".print", ".plot", ".probe", ".meas", ".measure", ".four", ".end")
@@ -91,7 +92,7 @@ def held_instances(ports, cases, cell):
         nodes = {SUPPLY: held, GROUND: "0", OUTPUT: f"vref_held{index}"}
         nodes.update({pin: held if levels[pin] else "0" for pin in controls})
         lines += [
-            f"vheld{index} held_source{index} 0 {case['supply']}",
+            f"vheld{index} held_source{index} 0 {case.get('source', case['supply'])}",
             f"xheld_feed{index} held_source{index} {held} supply_feed",
             f"xheld{index} {' '.join(nodes[port] for port in ports)} {cell}",
             f"xheld_load{index} vref_held{index} 0 vref_load",
@@ -101,18 +102,13 @@ def held_instances(ports, cases, cell):
     return lines + [".nodeset " + " ".join(nodesets)]
 
 
-def held_operating_points(folder, cases, cell="ref_core", name="held_op"):
-    """VREF of the cell with its pins held, one value a case, from one operating point of
-    the run's own models and netlist. cases maps a label to {"supply": volts or a
-    parameter expression, "pins": {pin: 0 or 1}}; every control pin must be given."""
+def _simulate(folder, cases, cell, name, control):
     if not cases:
         raise OperatingPointError("no held-pin case")
     folder = Path(folder)
     definitions = netlist_definitions(folder)
     ports = subcircuit_ports(folder, cell)
-    prints = " ".join(f"v(vref_held{index})" for index in range(len(cases)))
-    deck = definitions + held_instances(ports, cases, cell) + [
-        ".control", "op", f"print {prints}", ".endc", ".end"]
+    deck = definitions + held_instances(ports, cases, cell) + [".control"] + control + [".endc", ".end"]
 
     work = folder / name
     work.mkdir(exist_ok=True)
@@ -123,8 +119,16 @@ def held_operating_points(folder, cases, cell="ref_core", name="held_op"):
     log = work / f"{name}.log"
     log.write_text(output)
     if run.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise OperatingPointError(f"the held-pin operating point failed, see {log}")
+        raise OperatingPointError(f"the held-pin run failed, see {log}")
+    return work, output, log
 
+
+def held_operating_points(folder, cases, cell="ref_core", name="held_op"):
+    """VREF of the cell with its pins held, one value a case, from one operating point of
+    the run's own models and netlist. cases maps a label to {"supply": volts or a
+    parameter expression, "pins": {pin: 0 or 1}}; every control pin must be given."""
+    prints = " ".join(f"v(vref_held{index})" for index in range(len(cases)))
+    _, output, log = _simulate(folder, cases, cell, name, ["op", f"print {prints}"])
     values = {}
     for index, label in enumerate(cases):
         found = re.findall(rf"^v\(vref_held{index}\)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
@@ -132,3 +136,20 @@ def held_operating_points(folder, cases, cell="ref_core", name="held_op"):
             raise OperatingPointError(f"case {label} printed {len(found)} values, see {log}")
         values[label] = float(found[0])
     return values
+
+
+def held_responses(folder, cases, stop, step, cell="ref_core", name="held_tran"):
+    """VREF of the cell with its pins held, against time, from one transient that starts at
+    the operating point. Each case may give a "source" (a source's value, such as a pwl)
+    in place of a constant supply, and its "supply" is then the level it starts from.
+    Returns {label: (time, vref)}."""
+    vectors = " ".join(f"v(vref_held{index})" for index in range(len(cases)))
+    work, _, log = _simulate(folder, cases, cell, name, [
+        f"save {vectors}", f"tran {step} {stop} 0 {step}", f"write {name}.raw {vectors}"])
+    try:
+        traces = read_raw(work / f"{name}.raw", [f"v(vref_held{index})" for index in range(len(cases))])
+    except RawError as error:
+        raise OperatingPointError(f"{error}, see {log}") from None
+    if traces["axis"][-1] < stop * (1 - 1e-6):
+        raise OperatingPointError(f"the held-pin transient ends at {traces['axis'][-1]:.6g} s, see {log}")
+    return {label: (traces["axis"], traces[f"v(vref_held{index})"]) for index, label in enumerate(cases)}

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from cornerref import OperatingPointError, held_operating_points
+from cornerref import OperatingPointError, held_operating_points, held_responses
 from cornerref.operating import netlist_definitions, subcircuit_ports
 
 # a divider whose output moves with its one control pin: vdd x 2/3 held high, vdd / 3 low
@@ -92,3 +92,12 @@ def test_a_failing_simulation_is_an_error(folder):
     (folder / "cells.spice").write_text(CELLS.replace("rtop vdd vref 1meg", "rtop vdd vref nowhere"))
     with pytest.raises(OperatingPointError, match="failed"):
         held_operating_points(folder, {"final": {"supply": "{vdd}", "pins": {"sel_ss": 1}}})
+
+
+def test_held_response_of_a_supply_step(folder):
+    source = "pwl(0 1.2 10u 1.2 10.001u 1.5)"
+    responses = held_operating_points(folder, {"high": {"supply": 1.2, "pins": {"sel_ss": 1}}})
+    time, vref = held_responses(folder, {"step": {"supply": 1.2, "source": source, "pins": {"sel_ss": 1}}}, 40e-6, 0.5e-6)["step"]
+    assert vref[0] == pytest.approx(responses["high"], rel=1e-4)
+    assert vref[-1] == pytest.approx(1.5 * 2 / 3, rel=1e-4)
+    assert time[-1] == pytest.approx(40e-6)
