@@ -177,3 +177,51 @@ clock edges, and the one on clk_slow 5 times with no clock edge at all. Each
 false toggle is a jump of the flop's output in one time step while its clock
 sits flat at 0 V, after steps of 40 to 60 ns, as in finding 29 of the design
 review. Neither gear nor xmu below 0.5 removed it.
+
+Flop-safe options and the present windows
+-----------------------------------------
+
+The bench now runs with method = gear and chgtol = 1e-16, which keep the
+divider flops quiet at every corner (doc/notes_divider_integration.rst), and
+its sequence starts from the precharge (doc/notes_whole_sequence.rst). The
+ring window holds 20 slow-ring cycles with one to three to spare, set from the
+present rings' rates, and each corner's windows stand in one place at the top
+of benches/whole.sp. The table gives the CPU time of ``signoff sim
+signoff/cumcornerref.toml whole --corner C --samples 0`` with its post script
+and operating points (schematic, user time of the whole command), with up to
+two of these runs and other simulations sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring window
+     - Slow ring
+     - Replica windows
+     - Accepted time points
+     - CPU time
+   * - tt, 1.2 V, 27 C
+     - 0.24 ms
+     - 98 kHz
+     - 5 x 3 ms
+     - 119967
+     - 527 s
+   * - ss, 1.0 V, 0 C
+     - 0.33 ms
+     - 76.6 kHz
+     - 5 x 30 ms
+     - 79954
+     - 353 s
+   * - ff, 1.8 V, 70 C
+     - 0.63 ms
+     - 33 kHz
+     - 5 x 8 ms
+     - 119276
+     - 518 s
+
+The ring window still carries nearly all of the time: 95 to 99% of the time
+points lie between osc_en rising and 0.8 ms, and each microsecond of rings
+costs about 2 s of CPU at tt and 0.8 s at ff. The ff window is long
+because the slow ring runs at only 33 kHz at 1.8 V. At the 118.7 kHz that it
+gives at ff, 1.2 V, 27 C (doc/notes_count_length.rst), 20 cycles would take
+about 0.17 ms.
