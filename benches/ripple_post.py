@@ -22,7 +22,6 @@ from cornerref.sequence import replica_pins
 
 RIPPLE_START = 20e-6
 RIPPLE_LENGTH = 1e-3
-PERIOD = 1e-6
 TAIL = 100e-6
 START_TOLERANCE = 0.1e-3
 FILTER_SETTLED = 100e-6
