@@ -141,7 +141,9 @@ the charge-tolerance fault above.
 Status
 ------
 
-The multi-finger driver is in the rings. The whole bench has not run at ss,
-1.0 V, 0 C with it yet, so the edge rows stay open in signoff/pending
-(clock_driver). No bench checks the dividers with chgtol = 1e-16 yet, because
-it triples the time points of every ring bench (divider_check).
+The multi-finger driver is in the rings. The whole bench runs with gear
+integration at chgtol = 1e-16, under which its dividers toggle once an edge at
+tt, ss and ff, and at ss, 1.0 V, 0 C it gives edges of 1.03 ns (fast) and
+1.20 ns (slow) into the real clock load (doc/notes_divider_integration.rst,
+doc/notes_whole_sequence.rst). The sensor, startup and restart benches keep
+the configuration's options and carry no divider.
