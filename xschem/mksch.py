@@ -84,8 +84,8 @@ FINGERS = {"lvt": 5, "svt": 16}
 def stage(s, index, inp, out, starve, fingers, length, load=True):
     d, src = f"d{index}", f"s{index}"
     first = index == 1
-    s.mos(f"Mp{index}", "pfet_01v8", out, inp, "vdd", "vdd", 3, 0.2,
-          "trips near vdd - 0.6 v, 7.6 mv sigma" if first else None)
+    s.mos(f"Mp{index}", "pfet_01v8", out, inp, "vdd", "vdd", 24, 0.2,
+          "wide: unstarved rise under 3 ns at ss, 1.0 v, 0 c" if first else None, nf=2)
     s.mos(f"Mc{index}", "nfet_01v8_lvt", out, "vc", d, "vss", 2, 1,
           "cascode holds the starving drain" if first else None)
     s.mos(f"Ms{index}", starve, d, "vb", src, "vss", 20 * fingers, length,
@@ -95,7 +95,7 @@ def stage(s, index, inp, out, starve, fingers, length, load=True):
     s.mos(f"Mh{index}", "nfet_01v8", d, "en_b", "vss", "vss", 0.42, 0.15,
           "starving drain held while off" if first else None)
     if load:
-        s.cap(f"C{index}", out, "vdd", 8, 8, "load to vdd, so the fall does not follow the supply" if first else None)
+        s.cap(f"C{index}", out, "vdd", 7, 7, "load to vdd, so the fall does not follow the supply" if first else None)
 
 
 def ring(flavour):

@@ -13,14 +13,14 @@ C {ipin.sym} -200 0 0 0 {name=p11 lab=en_b}
 C {opin.sym} -200 40 0 0 {name=p12 lab=clk}
 T {starved stages: only the fall is starved, the rise is a strong pull-up} 200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=Mp1
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 220 70 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=a9}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {trips near vdd - 0.6 v, 7.6 mv sigma} 140 140 0 0 0.2 0.2 {}
+T {wide: unstarved rise under 3 ns at ss, 1.0 v, 0 c} 140 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=Mc1
 W=2
 L=1
@@ -112,19 +112,19 @@ C {lab_pin.sym} 1260 130 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l19 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {starving drain held while off} 1180 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 0 {name=l21 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {load to vdd, so the fall does not follow the supply} 1440 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 0 {name=Mp2
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -211,18 +211,18 @@ C {lab_pin.sym} 740 270 0 0 {name=l39 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 740 330 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 300 0 0 {name=l41 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 740 300 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 270 0 0 {name=l43 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 980 330 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=Mp3
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -309,18 +309,18 @@ C {lab_pin.sym} 220 470 0 0 {name=l61 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 220 530 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l63 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 220 500 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 500 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 500 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 470 0 0 {name=l65 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 460 530 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 500 0 0 {name=Mp4
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -407,18 +407,18 @@ C {lab_pin.sym} 1780 470 0 0 {name=l83 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1780 530 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 500 0 0 {name=l85 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1780 500 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 500 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 500 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l87 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 2020 530 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=Mp5
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -505,18 +505,18 @@ C {lab_pin.sym} 1260 670 0 0 {name=l105 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1260 730 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=l107 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1260 700 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=C5 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 670 0 0 {name=l109 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1500 730 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 700 0 0 {name=Mp6
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -603,18 +603,18 @@ C {lab_pin.sym} 740 870 0 0 {name=l127 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 740 930 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 900 0 0 {name=l129 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 740 900 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 900 0 0 {name=C6 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 900 0 0 {name=C6 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 870 0 0 {name=l131 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 980 930 0 0 {name=l132 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 900 0 0 {name=Mp7
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -701,18 +701,18 @@ C {lab_pin.sym} 220 1070 0 0 {name=l149 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 220 1130 0 0 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 1100 0 0 {name=l151 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 220 1100 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1100 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1100 0 0 {name=C7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 1070 0 0 {name=l153 sig_type=std_logic lab=a7}
 C {lab_pin.sym} 460 1130 0 0 {name=l154 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1100 0 0 {name=Mp8
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -799,18 +799,18 @@ C {lab_pin.sym} 1780 1070 0 0 {name=l171 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 1780 1130 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 1100 0 0 {name=l173 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1780 1100 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1100 0 0 {name=C8 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1100 0 0 {name=C8 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 0 {name=l175 sig_type=std_logic lab=a8}
 C {lab_pin.sym} 2020 1130 0 0 {name=l176 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=Mp9
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -897,7 +897,7 @@ C {lab_pin.sym} 1260 1270 0 0 {name=l193 sig_type=std_logic lab=d9}
 C {lab_pin.sym} 1260 1330 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1300 0 0 {name=l195 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1260 1300 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=C9 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1270 0 0 {name=l197 sig_type=std_logic lab=a9}
 C {lab_pin.sym} 1500 1330 0 0 {name=l198 sig_type=std_logic lab=vdd}
 T {off: a1 high and the even nodes low, so the ring starts with one edge} 200 1440 0 0 0.3 0.3 {}
@@ -1000,14 +1000,14 @@ C {lab_pin.sym} 1220 1500 0 0 {name=l217 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1260 1500 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {tap: a stage without load, so t moves fast} 200 1640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=Mpt
-W=3
+W=24
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=3.48
+pd=24.58
+as=6.96
+ps=49.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
