@@ -5,13 +5,13 @@ whole: replica chosen on pins, from the precharge to the corner's replica, the o
 * windows of each corner; the ring window holds 20 slow-ring cycles after osc_en rises
 * at 50 us, with every fast-ring cycle in it costing seconds of CPU, and each replica
 * window holds at least five time constants of the corner's replicas
-* ss, 1.0 V, 0 C: slow ring at 76.6 kHz, first edge 36 us after osc_en; tau 4.5 ms, 5.4 ms budgeted
-.param ring_ss = 0.38m window_ss = 30m
-* tt, 1.2 V, 27 C: slow ring at 98 kHz, first edge 15 us after osc_en; tau 0.35 ms
-.param ring_tt = 0.29m window_tt = 3m
-* ff, 1.8 V, 70 C: slow ring at 33 kHz, first edge 22 us after osc_en; tau 36 us, and the
+* ss, 1.0 V, 0 C: slow ring at 21.2 kHz, 20 cycles in 0.94 ms; tau 4.5 ms, 5.4 ms budgeted
+.param ring_ss = 1.05m window_ss = 30m
+* tt, 1.2 V, 27 C: slow ring at 36.4 kHz, 20 cycles in 0.55 ms; tau 0.35 ms
+.param ring_tt = 0.65m window_tt = 3m
+* ff, 1.8 V, 70 C: slow ring at 75.2 kHz, 20 cycles in 0.27 ms; tau 36 us, and the
 * long window costs little once the rings are off
-.param ring_ff = 0.68m window_ff = 8m
+.param ring_ff = 0.35m window_ff = 8m
 .param ring_stop = {replica == 0 ? ring_ss : replica == 1 ? ring_tt : ring_ff}
 .param window = {replica == 0 ? window_ss : replica == 1 ? window_tt : window_ff}
 
