@@ -5,7 +5,7 @@ CONFIG := signoff/cumcornerref.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all netlists cosim typical test pytest signoff pair-sweep clean
+.PHONY: all netlists cosim typical test pytest signoff pair-sweep sensor-mismatch clean
 
 all: typical
 
@@ -42,6 +42,9 @@ signoff:
 
 pair-sweep:
 	$(PYTHON) sweep/pair_sweep.py
+
+sensor-mismatch: netlists
+	$(PYTHON) sweep/sensor_mismatch.py -j 4
 
 clean:
 	rm -rf build $(NETLISTS)
