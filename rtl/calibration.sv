@@ -168,6 +168,9 @@ module calibration (
   // restart keeps the latched replica alone on vref and turns on no cold one,
   // whose charge drawn from vddf would dip vref. In a search after done a new
   // replica is enabled and switched in a slow cycle before the old one goes.
+  // In a search from power-up pre_en stays high through SELECT, so that the
+  // precharge pulls vref to the level of the code on the sel pins before it is
+  // cut off with done.
   always_ff @(posedge clk_slow or negedge por_n)
     if (!por_n) begin
       {en_ss, en_tt, en_ff}    <= 3'b111;
@@ -177,11 +180,11 @@ module calibration (
       if (cycles == '0) begin
         {en_ss, en_tt, en_ff}    <= latched ? replica(code) | replica(chosen) : 3'b111;
         {sel_ss, sel_tt, sel_ff} <= latched ? replica(code) | replica(chosen) : replica(chosen);
-        pre_en                   <= 1'b0;
       end
       if (cycles == SELECT_LAST) begin
         {en_ss, en_tt, en_ff}    <= replica(pick);
         {sel_ss, sel_tt, sel_ff} <= replica(pick);
+        pre_en                   <= 1'b0;
       end
     end else if (state == RESET && latched) begin
       {en_ss, en_tt, en_ff}    <= replica(code);

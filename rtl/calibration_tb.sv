@@ -128,8 +128,8 @@ module calibration_tb;
         fail("selects not merged or precharge off while por_n is low");
       if (done && pre_en)
         fail("precharge on after done");
-      if (!latched && !done && pre_en != (selects == 3'b111))
-        fail($sformatf("search from power-up: precharge %b with selects %b", pre_en, selects));
+      if (!latched && !done && !pre_en)
+        fail($sformatf("search from power-up: precharge off before done with selects %b", selects));
       if (latched && !done && pre_en)
         fail("precharge on in a search after done");
       if (latched && !done && ((selects & replica(latched_code)) == 3'b000 || $countones(selects) > 2))
@@ -143,6 +143,13 @@ module calibration_tb;
     if (latched)
       fail("precharge enabled in a search after done");
 
+  // the precharge is cut off by the edge that raises done, and by no other
+  always @(negedge pre_en) begin
+    #(SETTLE_NS);
+    if (!done)
+      fail("precharge turned off without done");
+  end
+
   int select_changes = 0;
 
   always @(sel_ss or sel_tt or sel_ff) select_changes++;
@@ -150,10 +157,12 @@ module calibration_tb;
   // the chosen switch closes a slow cycle before the other replicas go off
   logic [2:0] selects_before;
   logic [2:0] enables_before;
+  logic       precharge_before;
 
   always @(posedge clk_slow) begin
     selects_before = {sel_ss, sel_tt, sel_ff};
     enables_before = {en_ss, en_tt, en_ff};
+    precharge_before = pre_en;
   end
 
   always @(posedge done) begin
@@ -167,9 +176,19 @@ module calibration_tb;
     if (latched && selects_before != (replica(latched_code) | replica(code)))
       fail($sformatf("search after done: last cycle before done had selects %b for codes %0d and %0d",
                      selects_before, latched_code, code));
+    if (!latched && !precharge_before)
+      fail("search from power-up: precharge off in the last cycle before done");
+    if (latched && precharge_before)
+      fail("search after done: precharge on in the last cycle before done");
+    if (pre_en)
+      fail("precharge still on with done");
     latched = 1'b1;
     latched_code = code;
   end
+
+  function automatic logic one_or_all(input logic [2:0] selects);
+    return selects == 3'b111 || selects == 3'b100 || selects == 3'b010 || selects == 3'b001;
+  endfunction
 
   task automatic check_reset_values(input string where);
     if (done !== 1'b0 || osc_en !== 1'b0)
@@ -179,7 +198,7 @@ module calibration_tb;
     if (latched && {en_ss, en_tt, en_ff} !== {sel_ss, sel_tt, sel_ff})
       fail($sformatf("%s: enables %b and selects %b differ in reset after done", where, {en_ss, en_tt, en_ff}, {sel_ss, sel_tt, sel_ff}));
     // an abort inside SELECT leaves that edge's selects until the next search moves them
-    if (!latched && pre_en !== ({sel_ss, sel_tt, sel_ff} == 3'b111))
+    if (!latched && (pre_en !== 1'b1 || !one_or_all({sel_ss, sel_tt, sel_ff})))
       fail($sformatf("%s: selects %b with precharge %b in reset from power-up", where, {sel_ss, sel_tt, sel_ff}, pre_en));
     if (latched && (({sel_ss, sel_tt, sel_ff} & replica(latched_code)) == 3'b000 || pre_en !== 1'b0))
       fail($sformatf("%s: selects %b, precharge %b in reset after done with code %0d", where, {sel_ss, sel_tt, sel_ff}, pre_en, latched_code));

@@ -52,6 +52,14 @@ def test_first_search_latches_the_code_of_its_count(figures, codes):
     assert figures["clocks_stopped"] == 1
 
 
+def test_precharge_stays_on_through_select_and_stops_with_done(figures, codes):
+    expected = codes[0]
+    assert figures["precharge_select"] == 1
+    assert figures["enables_select"] == 7
+    assert figures["selects_select"] == 4 >> expected
+    assert abs(figures["precharge_off_after_done_ns"]) < 10
+
+
 def test_reset_after_done_keeps_the_latched_replica_alone_until_select(figures, codes):
     first, second = codes
     assert figures["done_cleared"] == 1

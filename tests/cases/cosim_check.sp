@@ -67,6 +67,17 @@ meas tran sel_ff_a find v(sel_ff) at=0.95m
 meas tran pre_en_search find v(pre_en) at=0.3m
 meas tran pre_en_a find v(pre_en) at=0.95m
 
+* last slow cycle before the first done, with the chosen replica alone on vref
+let select_time = done_first_us - 16.6667u
+meas tran pre_en_s find v(pre_en) at=$&select_time
+meas tran en_ss_s1 find v(en_ss) at=$&select_time
+meas tran en_tt_s1 find v(en_tt) at=$&select_time
+meas tran en_ff_s1 find v(en_ff) at=$&select_time
+meas tran sel_ss_s1 find v(sel_ss) at=$&select_time
+meas tran sel_tt_s1 find v(sel_tt) at=$&select_time
+meas tran sel_ff_s1 find v(sel_ff) at=$&select_time
+meas tran pre_en_off when v(pre_en)=half fall=1
+
 * restart
 meas tran done_pulse find v(done) at=1.005m
 meas tran en_ss_b find v(en_ss) at=1.2m
@@ -98,6 +109,10 @@ let done_reset = done_r gt half
 let precharge_reset = pre_en_r gt half
 let precharge_search = pre_en_search gt half
 let precharge_done = pre_en_a gt half
+let precharge_select = pre_en_s gt half
+let enables_select = 4 * (en_ss_s1 gt half) + 2 * (en_tt_s1 gt half) + (en_ff_s1 gt half)
+let selects_select = 4 * (sel_ss_s1 gt half) + 2 * (sel_tt_s1 gt half) + (sel_ff_s1 gt half)
+let precharge_off_after_done_ns = (pre_en_off - done_first_us) * 1e9
 let done_flag = done_a gt half
 let code_value = 2 * (code1_a gt half) + (code0_a gt half)
 let osc_off = osc_en_a lt half
@@ -122,6 +137,10 @@ echo "done_reset = $&done_reset"
 echo "precharge_reset = $&precharge_reset"
 echo "precharge_search = $&precharge_search"
 echo "precharge_done = $&precharge_done"
+echo "precharge_select = $&precharge_select"
+echo "enables_select = $&enables_select"
+echo "selects_select = $&selects_select"
+echo "precharge_off_after_done_ns = $&precharge_off_after_done_ns"
 echo "done = $&done_flag"
 echo "code = $&code_value"
 echo "osc_off = $&osc_off"
