@@ -73,8 +73,9 @@ class Schematic:
 def precharge():
     s = Schematic()
     n, p, nl, pl = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
-    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pre_en"), ("iopin", "vref"),
-                                         ("iopin", "stack_ss"), ("iopin", "stack_tt"), ("iopin", "stack_ff")]):
+    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pre_en"), ("ipin", "sel_tt"),
+                                         ("ipin", "sel_ff"), ("iopin", "vref"), ("iopin", "stack_ss"),
+                                         ("iopin", "stack_tt"), ("iopin", "stack_ff")]):
         s.pin(kind, net, index)
 
     s.group("enable")
@@ -84,7 +85,7 @@ def precharge():
     s.mos("M4", p, "en", "en_b", "vdd", "vdd", 0.42, 0.5)
 
     s.group("bias")
-    s.mos("M5", p, "head", "hold", "vdd", "vdd", 2, 0.5, note="supply switch of the bias")
+    s.mos("M5", p, "head", "hold", "vdd", "vdd", 4, 0.5, note="supply switch, wide enough for both level pairs")
     s.mos("M6", pl, "bias", "bias", "head", "vdd", 8, 4,
           note="lvt leaves m9 its drain voltage at ss, 1.0 v, 0 c, and 32 um2 matches the legs")
     s.mos("M7", pl, "ref", "bias", "head", "vdd", 8, 4)
@@ -95,42 +96,64 @@ def precharge():
     s.mos("M10", nl, "bias", "vss", "vss", "vss", 10, 0.5, note="zero-vgs floor, so no zero-current solution exists")
     s.cap("C1", "bias", "vss", 20, note="holds bias low while the supply rises or hold falls, which starts the loop")
 
-    s.group("level pair")
-    s.mos("M11", pl, "gate", "bias", "head", "vdd", 48, 4, 6, note="six units, so gate charges in about 0.1 ms at ss, 1.0 v, 0 c")
-    s.mos("M12", nl, "gate", "gate", "out", "vss", 2000, 0.5, 100,
+    s.group("ff-sized level")
+    s.mos("M11", pl, "gate_ff", "bias", "head", "vdd", 48, 4, 6, note="six units, so gate_ff charges in about 0.1 ms at ss, 1.0 v, 0 c")
+    s.mos("M12", nl, "gate_ff", "gate_ff", "pair_ff", "vss", 2000, 0.5, 100,
           note="the ff-sized replica's lvt bin, 1000 um2 like m13 for a level sigma near 0.25 mv")
-    s.mos("M13", n, "out", "gate", "vss", "vss", 3960, 0.25, 198,
-          note="l 0.25 steps with the ff-sized replica over corners at 0 c, w centres out on it")
+    s.mos("M13", n, "pair_ff", "gate_ff", "vss", "vss", 3960, 0.25, 198,
+          note="l 0.25 steps with the ff-sized replica over corners at 0 c, w centres pair_ff on it")
+
+    s.group("tt-sized level")
+    s.mos("M14", pl, "gate_tt", "bias", "head", "vdd", 48, 4, 6, note="six units, as m11")
+    s.mos("M15", nl, "gate_tt", "gate_tt", "pair_tt", "vss", 2000, 0.35, 100,
+          note="l 0.35 over the svt at 0.26 steps with the tt-sized replica over corners at 0 c")
+    s.mos("M16", n, "pair_tt", "gate_tt", "vss", "vss", 2240, 0.26, 112,
+          note="w centres pair_tt on the tt-sized replica at 0 c")
 
     s.group("stack level")
-    s.mos("M14", pl, "level", "bias", "head", "vdd", 16, 4, 2, note="two units")
-    s.mos("M15", n, "level", "level", "vss", "vss", 820, 1, 41,
-          note="puts level between the ff-sized replica's stack node at 1.0 and 1.8 v, ss, 0 c")
+    s.mos("M17", pl, "level", "bias", "head", "vdd", 16, 4, 2, note="two units")
+    s.mos("M18", n, "level", "level", "vss", "vss", 820, 1, 41,
+          note="puts level between the stack nodes at 1.0 and 1.8 v, ss, 0 c")
+
+    s.group("level select")
+    s.mos("M19", n, "sel_ff_b", "sel_ff", "vss", "vss", 0.42, 0.5)
+    s.mos("M20", p, "sel_ff_b", "sel_ff", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M21", n, "use_ff", "sel_tt", "select_mid", "vss", 0.42, 0.5)
+    s.mos("M22", n, "select_mid", "sel_ff_b", "vss", "vss", 0.42, 0.5)
+    s.mos("M23", p, "use_ff", "sel_tt", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M24", p, "use_ff", "sel_ff_b", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M25", n, "use_tt", "use_ff", "vss", "vss", 0.42, 0.5)
+    s.mos("M26", p, "use_tt", "use_ff", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M27", n, "pair_ff", "use_ff", "out", "vss", 0.42, 0.5, note="ff-sized level unless sel_tt is high alone")
+    s.mos("M28", n, "pair_tt", "use_tt", "out", "vss", 0.42, 0.5)
 
     s.group("held while off")
-    for index, net in enumerate(["bias", "ref", "gate", "out", "level"]):
-        s.mos(f"M{16 + index}", n, net, "hold", "vss", "vss", 0.42, 0.5,
+    for index, net in enumerate(["bias", "ref", "gate_ff", "pair_ff", "gate_tt", "pair_tt", "level"]):
+        s.mos(f"M{29 + index}", n, net, "hold", "vss", "vss", 0.42, 0.5,
               note="holding bias low also kicks the loop at enable" if net == "bias" else None)
 
     s.group("switches")
-    s.mos("M21", n, "out", "close", "vref", "vss", 0.42, 1, note="minimum width cut-off switch, long for leakage into vref")
+    s.mos("M36", n, "out", "close", "vref", "vss", 0.42, 1, note="minimum width cut-off switch, long for leakage into vref")
     for index, net in enumerate(["stack_ss", "stack_tt", "stack_ff"]):
-        s.mos(f"M{22 + index}", n, "level", "close", net, "vss", 0.42, 0.5)
+        s.mos(f"M{37 + index}", n, "level", "close", net, "vss", 0.42, 0.5)
 
     s.group("switch delay")
     chain = ["close"] + [f"delay{index}" for index in range(1, 10)] + ["vdd"]
     for index in range(10):
-        s.mos(f"M{25 + index}", pl, chain[index], "en_b", chain[index + 1], "vdd", 0.42, 20,
+        s.mos(f"M{40 + index}", pl, chain[index], "en_b", chain[index + 1], "vdd", 0.42, 20,
               note="ten in series into c2 hold close low until out has settled" if index == 0 else None)
-    s.mos("M35", n, "close", "en_b", "vss", "vss", 0.42, 0.5)
+    s.mos("M50", n, "close", "en_b", "sink", "vss", 0.42, 0.5)
+    s.mos("M51", n, "sink", "ref", "vss", "vss", 20, 2, 4,
+          note="four units, so close falls over about 30 us and the output switch takes little charge from vref")
     s.cap("C2", "close", "vss", 22, note="one plate, so the switches close about 0.1 ms after enable at ss, 1.0 v, 0 c")
 
     s.group("hold")
-    s.mos("M36", n, "hold", "en", "vss", "vss", 0.42, 0.5)
-    s.mos("M37", n, "hold", "close", "vss", "vss", 0.42, 0.5, note="out stays driven until the switches have opened")
-    s.mos("M38", p, "hold", "close", "hold_mid", "vdd", 0.42, 2,
+    s.mos("M52", n, "hold", "en", "vss", "vss", 0.42, 0.5)
+    s.mos("M53", n, "hold", "close", "vss", "vss", 0.42, 0.5, note="out stays driven until the switches have opened")
+    s.mos("M54", p, "hold", "close", "hold_mid", "vdd", 0.42, 2,
           note="weak, so hold rises only once close is well below the switch threshold")
-    s.mos("M39", p, "hold_mid", "en", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M55", p, "hold_mid", "en", "vdd", "vdd", 0.42, 0.5)
+    s.mos("M56", n, "close", "hold", "vss", "vss", 0.42, 0.5, note="m51 stops with the bias, so close is held here")
     return s
 
 
