@@ -17,7 +17,7 @@ xgate_tt out_tt vref sel_tt vdd vss tgate
 xgate_ff out_ff vref sel_ff vdd vss tgate
 
 * start-up precharge
-xprecharge vdd vss pre_en sel_tt sel_ff vref stack_ss stack_tt stack_ff precharge
+xprecharge vdd vss pre_en en_ss en_tt en_ff sel_tt sel_ff vref stack_ss stack_tt stack_ff precharge
 
 * vref filter, about 1 pF
 xcfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1

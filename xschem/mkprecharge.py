@@ -73,9 +73,10 @@ class Schematic:
 def precharge():
     s = Schematic()
     n, p, nl, pl = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
-    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pre_en"), ("ipin", "sel_tt"),
-                                         ("ipin", "sel_ff"), ("iopin", "vref"), ("iopin", "stack_ss"),
-                                         ("iopin", "stack_tt"), ("iopin", "stack_ff")]):
+    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pre_en"), ("ipin", "en_ss"),
+                                         ("ipin", "en_tt"), ("ipin", "en_ff"), ("ipin", "sel_tt"), ("ipin", "sel_ff"),
+                                         ("iopin", "vref"), ("iopin", "stack_ss"), ("iopin", "stack_tt"),
+                                         ("iopin", "stack_ff")]):
         s.pin(kind, net, index)
 
     s.group("enable")
@@ -154,6 +155,14 @@ def precharge():
           note="weak, so hold rises only once close is well below the switch threshold")
     s.mos("M55", p, "hold_mid", "en", "vdd", "vdd", 0.42, 0.5)
     s.mos("M56", n, "close", "hold", "vss", "vss", 0.42, 0.5, note="m51 stops with the bias, so close is held here")
+
+    s.group("stacks parked while off")
+    for index, name in enumerate(["ss", "tt", "ff"]):
+        s.mos(f"M{57 + 4 * index}", n, f"en_{name}_b", f"en_{name}", "vss", "vss", 0.42, 0.5)
+        s.mos(f"M{58 + 4 * index}", p, f"en_{name}_b", f"en_{name}", "vdd", "vdd", 0.42, 0.5)
+        s.mos(f"M{59 + 4 * index}", n, f"stack_{name}", f"en_{name}_b", f"park_{name}", "vss", 0.42, 0.5,
+              note="a disabled replica's stack goes to vss once the switches are open" if index == 0 else None)
+        s.mos(f"M{60 + 4 * index}", n, f"park_{name}", "hold", "vss", "vss", 0.42, 0.5)
     return s
 
 

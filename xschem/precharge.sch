@@ -7,12 +7,15 @@ E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=pre_en}
-C {ipin.sym} -200 -310 0 0 {name=p4 lab=sel_tt}
-C {ipin.sym} -200 -280 0 0 {name=p5 lab=sel_ff}
-C {iopin.sym} -200 -250 0 0 {name=p6 lab=vref}
-C {iopin.sym} -200 -220 0 0 {name=p7 lab=stack_ss}
-C {iopin.sym} -200 -190 0 0 {name=p8 lab=stack_tt}
-C {iopin.sym} -200 -160 0 0 {name=p9 lab=stack_ff}
+C {ipin.sym} -200 -310 0 0 {name=p4 lab=en_ss}
+C {ipin.sym} -200 -280 0 0 {name=p5 lab=en_tt}
+C {ipin.sym} -200 -250 0 0 {name=p6 lab=en_ff}
+C {ipin.sym} -200 -220 0 0 {name=p7 lab=sel_tt}
+C {ipin.sym} -200 -190 0 0 {name=p8 lab=sel_ff}
+C {iopin.sym} -200 -160 0 0 {name=p9 lab=vref}
+C {iopin.sym} -200 -130 0 0 {name=p10 lab=stack_ss}
+C {iopin.sym} -200 -100 0 0 {name=p11 lab=stack_tt}
+C {iopin.sym} -200 -70 0 0 {name=p12 lab=stack_ff}
 T {enable} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M1
 W=0.42
@@ -1015,3 +1018,209 @@ C {lab_pin.sym} 3680 90 0 1 {name=l228 lab=close}
 C {lab_pin.sym} 3640 120 0 0 {name=l229 lab=hold}
 C {lab_pin.sym} 3680 150 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 3680 120 0 1 {name=l231 lab=vss}
+T {stacks parked while off} 3900 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 -400 0 0 {name=M57
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 -430 0 1 {name=l232 lab=en_ss_b}
+C {lab_pin.sym} 3940 -400 0 0 {name=l233 lab=en_ss}
+C {lab_pin.sym} 3980 -370 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 3980 -400 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 -270 0 0 {name=M58
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 -300 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 3940 -270 0 0 {name=l237 lab=en_ss}
+C {lab_pin.sym} 3980 -240 0 1 {name=l238 lab=en_ss_b}
+C {lab_pin.sym} 3980 -270 0 1 {name=l239 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 -140 0 0 {name=M59
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="a disabled replica's stack goes to vss once the switches are open"}
+C {lab_pin.sym} 3980 -170 0 1 {name=l240 lab=stack_ss}
+C {lab_pin.sym} 3940 -140 0 0 {name=l241 lab=en_ss_b}
+C {lab_pin.sym} 3980 -110 0 1 {name=l242 lab=park_ss}
+C {lab_pin.sym} 3980 -140 0 1 {name=l243 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 -10 0 0 {name=M60
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 -40 0 1 {name=l244 lab=park_ss}
+C {lab_pin.sym} 3940 -10 0 0 {name=l245 lab=hold}
+C {lab_pin.sym} 3980 20 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 3980 -10 0 1 {name=l247 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 120 0 0 {name=M61
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 90 0 1 {name=l248 lab=en_tt_b}
+C {lab_pin.sym} 3940 120 0 0 {name=l249 lab=en_tt}
+C {lab_pin.sym} 3980 150 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 3980 120 0 1 {name=l251 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 250 0 0 {name=M62
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 220 0 1 {name=l252 lab=vdd}
+C {lab_pin.sym} 3940 250 0 0 {name=l253 lab=en_tt}
+C {lab_pin.sym} 3980 280 0 1 {name=l254 lab=en_tt_b}
+C {lab_pin.sym} 3980 250 0 1 {name=l255 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 380 0 0 {name=M63
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3980 350 0 1 {name=l256 lab=stack_tt}
+C {lab_pin.sym} 3940 380 0 0 {name=l257 lab=en_tt_b}
+C {lab_pin.sym} 3980 410 0 1 {name=l258 lab=park_tt}
+C {lab_pin.sym} 3980 380 0 1 {name=l259 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 -400 0 0 {name=M64
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 4280 -430 0 1 {name=l260 lab=park_tt}
+C {lab_pin.sym} 4240 -400 0 0 {name=l261 lab=hold}
+C {lab_pin.sym} 4280 -370 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 4280 -400 0 1 {name=l263 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 -270 0 0 {name=M65
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 4280 -300 0 1 {name=l264 lab=en_ff_b}
+C {lab_pin.sym} 4240 -270 0 0 {name=l265 lab=en_ff}
+C {lab_pin.sym} 4280 -240 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 4280 -270 0 1 {name=l267 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4260 -140 0 0 {name=M66
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 4280 -170 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 4240 -140 0 0 {name=l269 lab=en_ff}
+C {lab_pin.sym} 4280 -110 0 1 {name=l270 lab=en_ff_b}
+C {lab_pin.sym} 4280 -140 0 1 {name=l271 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 -10 0 0 {name=M67
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 4280 -40 0 1 {name=l272 lab=stack_ff}
+C {lab_pin.sym} 4240 -10 0 0 {name=l273 lab=en_ff_b}
+C {lab_pin.sym} 4280 20 0 1 {name=l274 lab=park_ff}
+C {lab_pin.sym} 4280 -10 0 1 {name=l275 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 120 0 0 {name=M68
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 4280 90 0 1 {name=l276 lab=park_ff}
+C {lab_pin.sym} 4240 120 0 0 {name=l277 lab=hold}
+C {lab_pin.sym} 4280 150 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 4280 120 0 1 {name=l279 lab=vss}
