@@ -44,11 +44,13 @@ In a search after done the enables and selects stay at the latched code. At
 the first edge of SELECT the replica of the new count is enabled and switched
 in beside the latched one, and at the last edge, with done, the latched one
 is switched out and disabled. With the same code no pin moves. A search from
-power-up runs as before, every replica merged and precharged until the first
-edge of SELECT. The code changes only at the last edge of SELECT, so a reset
-inside SELECT leaves the code of the last completed search. An rst_n pulse
-inside SELECT of a search from power-up leaves that edge's selects until the
-first slow edge of the next search merges them again.
+power-up merges every replica until the first edge of SELECT, selects the new
+replica alone there, and keeps the precharge on until done (see the note on
+the start-up precharge). The code changes only at the last edge of SELECT, so
+a reset inside SELECT leaves the code of the last completed search. An rst_n
+pulse inside SELECT of a search from power-up leaves that edge's selects, with
+the precharge on, until the first slow edge of the next search merges them
+again.
 
 In the startup bench the host's power-on reset drives both inputs. The
 restart bench and the d_cosim check release por_n once and pulse rst_n. A
