@@ -66,18 +66,21 @@ search after done (none with the same code, two with another), and aborts
 both kinds at every slow edge. It gives no failure and no unknown output in
 Verilator and in Icarus (``make -f rtl/cosim.mk logic_bench`` and
 ``signoff sim signoff/cumcornerref.toml logic``). The d_cosim check
-(tests/test_cosim.py) restarts from a count of 72 to one of 320, codes 0 and
-2 under the present thresholds, and sees pre_en high only in the first
-search and the first code's replica alone on vref during the second.
+(tests/test_cosim.py) restarts from a count of 72 to one of 320, codes 1 and
+2 under the present thresholds. It sees pre_en high only in the first search,
+still high in its last slow cycle with the chosen replica alone selected, and
+falling with done, and the first code's replica alone on vref during the
+second search.
 
 The restart bench pulses rst_n at 4 ms, once VREF has settled, and measures
 VREF's largest excursion from its value just before the pulse until 20 us
 after the second done. At tt, 1.2 V, 27 C (``signoff sim
 signoff/cumcornerref.toml restart -j 1 --corner tt --samples 0 --at
-temp=27``, schematic, present rings) both searches pick code 1, the second
-is done 0.24 ms after the pulse, and the excursion is 0.0084 mV (0.009% of
-VREF). The same run at ss, 1.0 V, 0 C (``--corner ss --at temp=0``) picks
-code 0 twice and gives 0.58 mV (0.72%), but there VREF is still settling
+temp=27``, schematic, commit 4480a4a) both searches pick code 1, the second
+is done 0.58 ms after the pulse, and the excursion is 0.021 mV (0.023% of
+VREF). An earlier run with the previous rings gave 0.0084 mV. With those
+rings the same run at ss, 1.0 V, 0 C (``--corner ss --at temp=0``) picked
+code 0 twice and gave 0.58 mV (0.72%), but there VREF was still settling
 towards the ss-sized replica at 4 ms (79.93 mV against 88.65 mV), and the
 figure is that approach, about 1.8 mV/ms, over the 0.32 ms of the second
 search. In the scratch transient above, a restart with the code kept moves
