@@ -23,9 +23,9 @@ xload vref 0 vref_load
 xclk_fast clk_fast vdd 0 clock_pins count=12
 xclk_slow clk_slow vdd 0 clock_pins count=20
 
-* the ring edges hold the step while the search runs, and the default relative
-* tolerance takes a third of the time points there
-.option reltol=1e-3
+* the ring edges hold the step while the searches run; at a relative tolerance of 2e-3
+* the count moves by 0.1% against 1e-3, with two thirds of the time points
+.option reltol=2e-3
 
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)

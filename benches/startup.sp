@@ -23,9 +23,10 @@ xclk_fast clk_fast vdd 0 clock_pins count=12
 xclk_slow clk_slow vdd 0 clock_pins count=20
 
 
-* the ring edges hold the step while the search runs, and the default relative
-* tolerance takes a third of the time points there
-.option reltol=1e-3
+* the ring edges hold the step while the search runs, so the search runs at a relative
+* tolerance of 2e-3 (the count moves by 0.1% against 1e-3, with two thirds of the time
+* points), and the settling after done at 1e-3
+.option reltol=2e-3
 
 * the slow tail of the stack node at ss, 0 C needs a longer run to end within 0.1 mV
 .param stop = {replica == 0 ? 22m : 10m}
@@ -33,7 +34,11 @@ xclk_slow clk_slow vdd 0 clock_pins count=20
 
 .control
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
+stop when v(done) > 0.5
 run
+delete all
+option reltol=1e-3
+resume
 write startup.raw v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(done) v(code1) v(code0) i(vmeter)
 .endc
 .end

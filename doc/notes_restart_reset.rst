@@ -66,7 +66,7 @@ search after done (none with the same code, two with another), and aborts
 both kinds at every slow edge. It gives no failure and no unknown output in
 Verilator and in Icarus (``make -f rtl/cosim.mk logic_bench`` and
 ``signoff sim signoff/cumcornerref.toml logic``). The d_cosim check
-(tests/test_cosim.py) restarts from a count of 72 to one of 320, codes 1 and
+(tests/test_cosim.py) restarts from a count of 40 to one of 320, codes 0 and
 2 under the present thresholds. It sees pre_en high only in the first search,
 still high in its last slow cycle with the chosen replica alone selected, and
 falling with done, and the first code's replica alone on vref during the

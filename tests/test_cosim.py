@@ -19,9 +19,9 @@ def figures():
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", run.stdout, re.M)}
 
 
-# the deck's fast clock runs 4.5 times the slow one in the first search and 20 times
-# in the second, so 72 and 320 cycles are counted
-FIRST_COUNT = 72
+# the deck's fast clock runs 2.5 times the slow one in the first search and 20 times
+# in the second, so 40 and 320 cycles are counted
+FIRST_COUNT = 40
 SECOND_COUNT = 320
 
 

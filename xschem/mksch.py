@@ -76,9 +76,9 @@ def sym(path, pins):
     open(path, "w").write("\n".join(L) + "\n")
 
 STAGES = 9
-# starving fingers a stage: 5 lvt and 16 svt fingers give the 40 and 24 fingers
-# a ring of the mismatch budget with room, and a count near 80 at tt
-FINGERS = {"lvt": 5, "svt": 16}
+# starving fingers a stage: 45 lvt and 216 svt fingers a ring hold the count's
+# mismatch inside its budget, and the svt excess keeps the count near 55 at tt
+FINGERS = {"lvt": 5, "svt": 24}
 
 
 def stage(s, index, inp, out, starve, fingers, length, load=True):

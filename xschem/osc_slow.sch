@@ -53,14 +53,14 @@ C {lab_pin.sym} 440 100 0 0 {name=l7 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 480 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {cascode holds the starving drain} 400 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=Ms1
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -155,14 +155,14 @@ C {lab_pin.sym} 2040 130 0 0 {name=l28 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2000 100 0 0 {name=l29 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2040 100 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Ms2
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -253,14 +253,14 @@ C {lab_pin.sym} 1520 330 0 0 {name=l50 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1480 300 0 0 {name=l51 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1520 300 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 300 0 0 {name=Ms3
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -351,14 +351,14 @@ C {lab_pin.sym} 1000 530 0 0 {name=l72 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 960 500 0 0 {name=l73 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1000 500 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=Ms4
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -449,14 +449,14 @@ C {lab_pin.sym} 480 730 0 0 {name=l94 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 440 700 0 0 {name=l95 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 480 700 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=Ms5
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -547,14 +547,14 @@ C {lab_pin.sym} 2040 730 0 0 {name=l116 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 2000 700 0 0 {name=l117 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2040 700 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=Ms6
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -645,14 +645,14 @@ C {lab_pin.sym} 1520 930 0 0 {name=l138 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 1480 900 0 0 {name=l139 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1520 900 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 900 0 0 {name=Ms7
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -743,14 +743,14 @@ C {lab_pin.sym} 1000 1130 0 0 {name=l160 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 960 1100 0 0 {name=l161 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1000 1100 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1100 0 0 {name=Ms8
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -841,14 +841,14 @@ C {lab_pin.sym} 480 1330 0 0 {name=l182 sig_type=std_logic lab=d9}
 C {lab_pin.sym} 440 1300 0 0 {name=l183 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 480 1300 0 0 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=Ms9
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -1038,14 +1038,14 @@ C {lab_pin.sym} 480 1730 0 0 {name=l224 sig_type=std_logic lab=dt}
 C {lab_pin.sym} 440 1700 0 0 {name=l225 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 480 1700 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=Mst
-W=320
+W=480
 L=0.285
-nf=16
+nf=24
 mult=1
-ad=46.4
-pd=324.64
-as=52.2
-ps=365.22
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0

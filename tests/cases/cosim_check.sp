@@ -15,10 +15,10 @@ vdd vdd 0 {vdd}
 vpor por_n 0 pwl(0 0 20u 0 20.002u {vdd})
 vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd} 1m {vdd} 1.000002m 0 1.01m 0 1.010002m {vdd})
 
-* ring stand-ins: 30 kHz slow, fast at 4.5 times that for the first search and
+* ring stand-ins: 30 kHz slow, fast at 2.5 times that for the first search and
 * 20 times for the second, so that the two searches latch different codes
 vslow slow_free 0 pulse(0 {vdd} 0 1n 1n {16.6667u-1n} 33.3333u)
-vfast1 fast_first 0 pulse(0 {vdd} 0 1n 1n {3.7037u-1n} 7.40741u)
+vfast1 fast_first 0 pulse(0 {vdd} 0 1n 1n {6.66667u-1n} 13.3333u)
 vfast2 fast_second 0 pulse(0 {vdd} 0 1n 1n {0.83333u-1n} 1.66667u)
 
 * a ring runs only while osc_en is high and is held low otherwise
