@@ -52,3 +52,23 @@ solved normally (0.27 uA), so the hold devices only moved the solver's path.
 These three benches now carry the same nodeset as the tc and line benches,
 and the operating point of the 1.8 V idle deck then gives 0.27 uA with vddf
 at 1.796 V.
+
+With the code-aware precharge and its parked stacks, the loop of operating
+points failed again. CI on the previous submission gave 10,341 ppm/C at tt and
+no line figure at ss ("out of range for ^"). In a scratch copy of the tc deck at
+tt, every operating point now needed gmin stepping; at 35 C gmin and source
+stepping both failed, and ngspice's fallback, a transient operating point of
+only 10 us, ended with vddf at 0.81 V and vref at 24.8 mV. The line deck at ss
+did the same at 1.4, 1.5 and 1.55 V (vref 3 to 75 mV), because its nodeset holds
+vddf at the corner's supply while the loop moves the supply. Tried in scratch:
+itl1=1000 alone (tt clean, ss 1.4 V still false), more nodesets on the rail
+filter, vref and the divider flops (35 C still false), rshunt of 1e13 and 1e15
+ohm (no help), a longer transient operating point (50 ms: 0.37 mV off; 500 ms:
+too slow), a nodeset that follows the supply through alterparam and reset (ss
+1.5 V still false), and a dc sweep with the default iteration limits (glitches
+of 0.1 to 63 mV at tt and ss). A dc sweep with itl1 and itl2 at 1000, which starts
+each point from its neighbour, was smooth at all three corners in scratch, and
+the benches now run it: 81.9, 186.6 and 58.6 ppm/C and 0.899, 0.874 and 0.922 %/V
+at tt, ss and ff (``signoff sim signoff/cumcornerref.toml tc`` and ``line``
+``--corner tt,ss,ff``, schematic), with every step of the line sweep between
+0.034 and 0.049 mV.

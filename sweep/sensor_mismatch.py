@@ -38,8 +38,10 @@ def sample(corner, template, seed):
     deck = (template / "run.sp").read_text()
     deck, switches = re.subn(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", deck, flags=re.M)
     deck, seeds = re.subn(r"^\.option seed=1\b", f".option seed={seed}", deck, flags=re.M)
-    if switches == 0 or seeds != 1:
-        raise SystemExit(f"{template / 'run.sp'}: no mismatch switch or seed line to set")
+    # a seed can slow the slow ring past the bench's window: 30% more time
+    deck, stops = re.subn(r"^\.param stop = \{(.*)\}$", r".param stop = {1.3 * (\1)}", deck, flags=re.M)
+    if switches == 0 or seeds != 1 or stops != 1:
+        raise SystemExit(f"{template / 'run.sp'}: no mismatch switch, seed line or stop to set")
     (folder / "run.sp").write_text(deck)
     for name in ("cells.spice",):
         shutil.copy(template / name, folder / name)
