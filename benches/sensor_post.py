@@ -73,6 +73,15 @@ emit("ratio", periods["slow"] / periods["fast"])
 emit("count_exact", COUNT_CYCLES * periods["slow"] / periods["fast"])
 
 
+STAGE_VDS = {}
+for ring in ("fast", "slow"):
+    node = f"xdut.xsensor.x{ring}"
+    STAGE_VDS[f"{ring}_vds_pullup_mv"] = f"v(vdd)-v({node}.a1)"
+    STAGE_VDS[f"{ring}_vds_cascode_mv"] = f"v({node}.a1)-v({node}.d1)"
+    STAGE_VDS[f"{ring}_vds_starving_mv"] = f"v({node}.d1)-v({node}.s1)"
+    STAGE_VDS[f"{ring}_vds_switch_mv"] = f"v({node}.s1)"
+
+
 # vb settled: an operating point of the same netlist with osc_en held high, started
 # from the bias's state at the end of the run so that it does not land on the off state
 def settled_vb():
@@ -89,9 +98,15 @@ def settled_vb():
         else:
             body.append(line)
     seeds = {"xdut.xsensor.vb": vb[-1], "xdut.xsensor.vc": traces["v(xdut.xsensor.vc)"][-1],
-             f"{BIAS}.nb": traces[f"v({BIAS}.nb)"][-1], f"{BIAS}.vbc": traces[f"v({BIAS}.vbc)"][-1]}
+             f"{BIAS}.nb": traces[f"v({BIAS}.nb)"][-1], f"{BIAS}.vbc": traces[f"v({BIAS}.vbc)"][-1],
+             # the rail filter's res_xhigh_po can solve to hundreds of volts from a cold start
+             "xdut.xcore.vddf": vdd}
     body.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in seeds.items()))
-    body += [".control", "op", "print v(xdut.xsensor.vb)", ".endc"]
+    # the stage's VDS at the ring's DC point, where every node sits at its trip level
+    # mid-fall: pull-up, cascode, starving device and switch of stage 1 of each ring
+    body += [".control", "op", "print v(xdut.xsensor.vb)"]
+    body += [f"print {expression}" for expression in STAGE_VDS.values()]
+    body += [".endc"]
     work = folder / "vb_op"
     work.mkdir(exist_ok=True)
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -101,12 +116,20 @@ def settled_vb():
     values = re.findall(r"^v\(xdut\.xsensor\.vb\)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)
     if run.returncode != 0 or len(values) != 1 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
         raise SystemExit(f"the held osc_en operating point failed, see {work / 'vb_op.log'}")
-    return float(values[0])
+    stage = {}
+    for name, expression in STAGE_VDS.items():
+        found = re.findall(rf"^{re.escape(expression)}\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"no {expression} in the held osc_en operating point, see {work / 'vb_op.log'}")
+        stage[name] = float(found[0])
+    return float(values[0]), stage
 
 
-settled = settled_vb()
+settled, stage_vds = settled_vb()
 at_open, at_close = (float(np.interp(moment, time, vb)) for moment in (opens, closes))
 emit("vb_settled_mv", settled * 1e3)
 emit("vb_count_start_mv", at_open * 1e3)
 emit("vb_error_mv", (at_open - settled) * 1e3)
 emit("vb_drift_mv", (at_close - at_open) * 1e3)
+for name, value in stage_vds.items():
+    emit(name, value * 1e3)

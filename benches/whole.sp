@@ -5,13 +5,13 @@ whole: replica chosen on pins, from the precharge to the corner's replica, the o
 * windows of each corner; the ring window holds 20 slow-ring cycles after osc_en rises
 * at 50 us, with every fast-ring cycle in it costing seconds of CPU, and each replica
 * window holds at least five time constants of the corner's replicas
-* ss, 1.0 V, 0 C: slow ring at 21.2 kHz, 20 cycles in 0.94 ms; tau 4.5 ms, 5.4 ms budgeted
-.param ring_ss = 1.05m window_ss = 30m
-* tt, 1.2 V, 27 C: slow ring at 36.4 kHz, 20 cycles in 0.55 ms; tau 0.35 ms
-.param ring_tt = 0.65m window_tt = 3m
-* ff, 1.8 V, 70 C: slow ring at 75.2 kHz, 20 cycles in 0.27 ms; tau 36 us, and the
+* ss, 1.0 V, 0 C: slow ring at 28.2 kHz, 20 cycles in 0.71 ms; tau 4.5 ms, 5.4 ms budgeted
+.param ring_ss = 0.85m window_ss = 30m
+* tt, 1.2 V, 27 C: slow ring at 48 kHz, 20 cycles in 0.42 ms; tau 0.35 ms
+.param ring_tt = 0.55m window_tt = 3m
+* ff, 1.8 V, 70 C: slow ring at 100.7 kHz, 20 cycles in 0.2 ms; tau 36 us, and the
 * long window costs little once the rings are off
-.param ring_ff = 0.35m window_ff = 8m
+.param ring_ff = 0.32m window_ff = 8m
 .param ring_stop = {replica == 0 ? ring_ss : replica == 1 ? ring_tt : ring_ff}
 .param window = {replica == 0 ? window_ss : replica == 1 ? window_tt : window_ff}
 

@@ -26,7 +26,7 @@ Mp      pfet_01v8 24/0.2 um, two fingers           pull-up; trips once its input
 Mc      nfet_01v8_lvt 2/1 um, gate at vc           cascode; holds the starving drain at 0.13
                                                    to 0.25 V at every supply
 Ms      nfet_01v8_lvt 5 x 20/0.5 um (fast ring),   starving device, gate at vb
-        nfet_01v8 16 x 20/0.285 um (slow ring)
+        nfet_01v8 24 x 20/0.285 um (slow ring)
 Mn      nfet_01v8 0.42/0.15 um                     switch below Ms, so the source node's
                                                    charge goes to vss and not to the output
 C       cap_mim_m3_1 7 x 7 um to vdd               load; its charge over the trip depth sets
@@ -39,7 +39,7 @@ pull-up trips, and both the trip depth and the load are referred to vdd, so
 the fall time is C times the trip depth over the starving current at every
 supply. The nine stages give each node time to fall five trip depths, so every
 node reaches vss at 1.8 V and each stage starts its next fall from the same
-state. Nine stages give 45 lvt and 144 svt starving fingers a ring, which
+state. Nine stages give 45 lvt and 216 svt starving fingers a ring, which
 keeps the count's mismatch inside its budget.
 
 osc_bias puts vb on five svt starving fingers carrying two copies of its
@@ -81,7 +81,15 @@ nine stages, L = 0.18 um pull-ups, 8 lvt and   0.024 (ss 0.035)  the fast ring's
                                                                  currents within a factor of 5.3
 nine stages, 3/0.2 um pull-ups, 5 and 16       0.017 (ss 0.020,  met; the unstarved rise is too slow at
 fingers                                        ff 0.018)         ss, 1.0 V, 0 C (below)
+nine stages, 24/0.2 um pull-ups, 5 and 24      0.007 (ss 0.014,  met; the slow ring runs 1.33 times faster,
+fingers, with osc_bias                         ff 0.009)         so the count falls from 79 to 60 at tt and
+                                                                 a search costs a quarter fewer fast cycles
 =============================================  ================  ==========================================
+
+The last row is the nine points of doc/count_budget.rst (sensor bench,
+``--at vdd=1.0,1.2,1.8 --at temp=27``, schematic): count_exact 47.36 to 48.00
+at ss, 59.66 to 60.07 at tt and 74.83 to 75.48 at ff. The 24 svt fingers a stage
+also meet the mismatch estimate of about 24 fingers a ring with room to spare.
 
 With osc_bias in the deck, the beta multiplier jumped to a false solution
 after 610 us at tt, 1.8 V, with 1e5 V on its resistor string. The

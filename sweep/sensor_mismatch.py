@@ -22,6 +22,9 @@ OUT = ROOT / "build" / "sensor_mismatch"
 
 def nominal(corner):
     folder = OUT / corner / "nominal"
+    runs = list(folder.glob("spec/sensor/*/post.log"))
+    if len(runs) == 1 and re.search(r"^count = \d+", runs[0].read_text(), re.M):
+        return runs[0].parent
     command = ["signoff", "sim", "signoff/cumcornerref.toml", "sensor", "--corner", corner, "--samples", "0",
                "--at", f"vdd={VDD}", "--at", f"temp={TEMP}", "-j", "1", "--out", str(folder)]
     subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
@@ -31,17 +34,39 @@ def nominal(corner):
     return runs[0].parent
 
 
+def figures_of(text):
+    return dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M))
+
+
+def finished(folder, deck):
+    """A seed measured before with the same deck but for its stop time: the count window
+    closes before either stop, so its count stands."""
+    def body(text):
+        return re.sub(r"^\.param stop = .*$", "", text, flags=re.M)
+    if not (folder / "run.sp").is_file() or not (folder / "post.log").is_file():
+        return None
+    if body((folder / "run.sp").read_text()) != body(deck):
+        return None
+    figures = figures_of((folder / "post.log").read_text())
+    if "count_exact" not in figures:
+        return None
+    return int(float(figures["count"])), float(figures["count_exact"])
+
+
 def sample(corner, template, seed):
     folder = OUT / corner / f"seed_{seed}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     deck = (template / "run.sp").read_text()
     deck, switches = re.subn(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", deck, flags=re.M)
     deck, seeds = re.subn(r"^\.option seed=1\b", f".option seed={seed}", deck, flags=re.M)
-    # a seed can slow the slow ring past the bench's window: 30% more time
-    deck, stops = re.subn(r"^\.param stop = \{(.*)\}$", r".param stop = {1.3 * (\1)}", deck, flags=re.M)
+    # a seed can slow the slow ring past the bench's window: 15% more time
+    deck, stops = re.subn(r"^\.param stop = \{(.*)\}$", r".param stop = {1.15 * (\1)}", deck, flags=re.M)
     if switches == 0 or seeds != 1 or stops != 1:
         raise SystemExit(f"{template / 'run.sp'}: no mismatch switch, seed line or stop to set")
+    done = finished(folder, deck)
+    if done:
+        return done
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     for name in ("cells.spice",):
         shutil.copy(template / name, folder / name)
@@ -55,10 +80,18 @@ def sample(corner, template, seed):
                SIGNOFF_REPLICA=str(CORNERS[corner]))
     post = subprocess.run([sys.executable, "benches/sensor_post.py"], cwd=ROOT, env=env, capture_output=True, text=True)
     (folder / "post.log").write_text(post.stdout + post.stderr)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", post.stdout, re.M))
+    figures = figures_of(post.stdout)
     if post.returncode != 0 or "count_exact" not in figures:
         raise SystemExit(f"{folder}: the post failed")
     return int(float(figures["count"])), float(figures["count_exact"])
+
+
+def attempt(corner, template, seed):
+    """A seed's count, or the reason it has none; the summary lists every seed left out."""
+    try:
+        return sample(corner, template, seed)
+    except SystemExit as error:
+        return str(error)
 
 
 def main():
@@ -67,10 +100,16 @@ def main():
     cores = parser.parse_args().j
     thresholds = read_thresholds(ROOT / "rtl" / "thresholds.svh")
     lines = ["corner  nominal  mean ln  sigma ln  3 sigma  counts    other replica"]
+    failures = []
     for corner, replica in CORNERS.items():
         template = nominal(corner)
         with ThreadPoolExecutor(cores) as pool:
-            results = list(pool.map(lambda seed: sample(corner, template, seed), SEEDS))
+            outcomes = list(pool.map(lambda seed: attempt(corner, template, seed), SEEDS))
+        failed = [f"{corner} seed {seed}: {outcome}" for seed, outcome in zip(SEEDS, outcomes) if isinstance(outcome, str)]
+        failures += failed
+        results = [outcome for outcome in outcomes if not isinstance(outcome, str)]
+        if len(results) < 2:
+            raise SystemExit("\n".join(failed + [f"{corner}: fewer than two seeds measured"]))
         exact = [math.log(value) for _, value in results]
         mean = sum(exact) / len(exact)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in exact) / (len(exact) - 1))
@@ -79,6 +118,7 @@ def main():
         nominal_count = re.search(r"^count = (\d+)", (template / "post.log").read_text(), re.M).group(1)
         lines.append(f"{corner:6}  {nominal_count:>7}  {mean:7.4f}  {sigma:8.4f}  {3 * sigma:7.4f}  "
                      f"{min(counts)}..{max(counts):<5}  {wrong} of {len(counts)}")
+    lines += [f"not measured: {failure}" for failure in failures]
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
