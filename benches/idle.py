@@ -92,30 +92,47 @@ if leakage.returncode != 0 or match is None:
     raise SystemExit("the logic's leakage figure could not be made:\n" + leakage.stdout + leakage.stderr)
 logic = float(match.group(1)) * 1e-9
 
-# the synthesised cells as transistors at this corner, rst_n high and both clocks held low
+# the synthesised cells as transistors at this corner, released from reset with both
+# clocks held low, so that every flop holds a defined state: the search's start, with
+# osc_en high and done low, not the state after done. An operating point with rst_n
+# high and no reset left two flops of the counter at mid-rail, with 73 uA through
+# the cells at ff, 1.8 V, 70 C. A whole search on clocks at the corner's count was
+# tried and takes about 1 s of CPU a clock edge, some 5 minutes a corner.
 cells = folder / "calibration_cells.spice"
 typed = subprocess.run([sys.executable, str(ROOT / "flow" / "logic_spice.py"), str(cells), str(logic_folder)], cwd=ROOT, capture_output=True, text=True)
 if typed.returncode != 0:
     raise SystemExit("the synthesised netlist could not be typed out:\n" + typed.stdout + typed.stderr)
-logic_deck = f"""idle logic: synthesised search as kit cells
+# the synthesised cells come from the kit's SPICE library, without extracted wiring
+kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+if not kit_cells.is_file():
+    raise SystemExit(f"no kit cell library at {kit_cells}")
+RESET_UNTIL = 1e-6
+LOGIC_WINDOW = (20e-6, 40e-6)
+logic_deck = f"""idle logic: synthesised search as kit cells, released from reset with the clocks low
 .include {os.environ['SIGNOFF_HEADER']}
+.include {kit_cells}
 .include {cells}
 .temp {setting['temp']}
 
 vlogic vdd 0 {vdd}
-xlogic vdd vdd 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code_1 code_0 done vdd 0 calibration_cells
+vreset reset_n 0 pwl(0 0 {RESET_UNTIL} 0 {RESET_UNTIL + 1e-9} {vdd})
+xlogic reset_n reset_n 0 0 osc_en en_ss en_tt en_ff sel_ss sel_tt sel_ff pre_en code_1 code_0 done vdd 0 calibration_cells
 
 .control
 set num_threads=1
-save i(vlogic)
-tran 10n 41u 0 100n
-write idle_logic.raw i(vlogic)
+save i(vlogic) v(done) v(osc_en)
+tran 10n {LOGIC_WINDOW[1] + 1e-6} 0 100n
+write idle_logic.raw i(vlogic) v(done) v(osc_en)
 .endc
 .end
 """
 simulate("idle_logic", logic_deck)
-logic_traces = read_raw(folder / "idle_logic.raw", ["i(vlogic)"])
-logic_cells = -window_mean(logic_traces["axis"], logic_traces["i(vlogic)"], 20e-6, 40e-6)
+logic_traces = read_raw(folder / "idle_logic.raw", ["i(vlogic)", "v(done)", "v(osc_en)"])
+inside = (logic_traces["axis"] >= LOGIC_WINDOW[0]) & (logic_traces["axis"] <= LOGIC_WINDOW[1])
+for name, level in (("done", 0.0), ("osc_en", vdd)):
+    if abs(logic_traces[f"v({name})"][inside] - level).max() > 0.1 * vdd:
+        raise SystemExit(f"{name} of the synthesised search leaves {level} V in the current window")
+logic_cells = -window_mean(logic_traces["axis"], logic_traces["i(vlogic)"], *LOGIC_WINDOW)
 
 emit("idd_analog_na", analog * 1e9)
 emit("idd_logic_na", logic * 1e9)

@@ -77,8 +77,9 @@ xclk_slow clk_slow div_slow vdd 0 clock_load_slow
 
 .control
 * a kit flop's internal nodes hold a few fC, so at the default chgtol of 1e-14 the step
-* ignores them and the dividers toggle off their clock edges; trapezoidal steps at
-* 1e-17 still flipped them at ff, 1.8 V, 70 C, and gear at 1e-16 left them quiet
+* ignores them and the dividers toggle off their clock edges; gear at 1e-16, with the
+* kit cells' extracted capacitance, leaves them quiet at tt and ss, while at ff, 1.8 V,
+* 70 C the solver still flips them between edges (doc/notes_whole_ff.rst)
 option reltol=1e-3 chgtol=1e-16 method=gear
 save v(vref) v(clk_fast) v(clk_slow) v(osc_en) v(div_fast) v(div_slow) v(en_ss) v(en_tt) v(en_ff) v(sel_ss) v(sel_tt) v(sel_ff) v(pre_en)
 run

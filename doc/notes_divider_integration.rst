@@ -100,3 +100,14 @@ the trapezoidal rule at 1e-17. At tt it costs about 10% more time than the
 trapezoidal rule at 1e-17, which was quiet there. In the bench runs of
 doc/notes_whole_bench_time.rst neither divider toggled off a clock edge at any
 corner. The divider check is unchanged.
+
+With the rebuilt rings the whole bench's dividers toggled off their edges
+again: 7 false slow toggles in a 0.7 ms copy of the bench at tt under gear and
+chgtol = 1e-16. The kit's SPICE netlists of the cells carry no wiring
+capacitance, so the kit cells are now simulated from the kit's own layouts
+with their extracted capacitance (``parasitics = "c"`` in
+signoff/cumcornerref.toml). In the same copy that left no false toggle (115
+and 31 toggles for 115 and 31 edges, 1275 s on one thread with other runs on
+the machine), against 1 with the trapezoidal rule and 237 at the default
+chgtol. In the bench runs of doc/notes_whole_ff.rst both dividers are exact at
+tt and ss, and at ff, 1.8 V, 70 C they still flip, which that note follows up.

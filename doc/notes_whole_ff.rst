@@ -37,10 +37,15 @@ bypass = 0                               45            22
 abstol = 1e-15                           45            16
 vntol = 1e-9                             46            17
 100 pF from vdd to vss inside the feed   49            21
+gear of order 1 (backward Euler)         37            14
 =======================================  ============  ============
 
-The flips follow the solver's steps rather than any node of the circuit, so they
-are taken to be the solver's: Newton's iteration lands the bistable loop in its
+Backward Euler removes every false toggle, with 330,776 time points against
+59,334 (5.6 times; about 27 minutes on one thread for these 150 us, with other
+runs on the machine), so the ring window of
+the bench alone would take about 50 minutes at ff. The flips follow the solver's
+steps and integration order rather than any node of the circuit, so they are
+taken to be the solver's: Newton's iteration lands the bistable loop in its
 other state within one step, which a time step limit of about 10 ns avoided in
 the earlier scratch decks (doc/notes_divider_integration.rst), and which the
 replica windows cannot afford. At tt and ss the extracted cells left both
