@@ -68,7 +68,22 @@ too slow), a nodeset that follows the supply through alterparam and reset (ss
 1.5 V still false), and a dc sweep with the default iteration limits (glitches
 of 0.1 to 63 mV at tt and ss). A dc sweep with itl1 and itl2 at 1000, which starts
 each point from its neighbour, was smooth at all three corners in scratch, and
-the benches now run it: 81.9, 186.6 and 58.6 ppm/C and 0.899, 0.874 and 0.922 %/V
+the benches then ran it: 81.9, 186.6 and 58.6 ppm/C and 0.899, 0.874 and 0.922 %/V
 at tt, ss and ff (``signoff sim signoff/cumcornerref.toml tc`` and ``line``
 ``--corner tt,ss,ff``, schematic), with every step of the line sweep between
 0.034 and 0.049 mV.
+
+Once the kit cells were simulated with their extracted capacitance, the line
+sweep at ff printed "out of range for ^" from the rail filter's res_xhigh_po in
+the local CI run of commit b92fee5, and signoff rightly took the run as failed,
+although gmin stepping then reached the points. A sweep from 1.0 V with the
+nodeset at 1.0 V, and two sweeps down and up from the corner's supply, both
+overflowed the same model at ff. The line bench is therefore no longer a DC
+analysis: it starts from 0 V, holds 1.0 V for 30 ms while the replica settles,
+and climbs to 1.8 V in 16 steps of 50 mV held 20 ms each, and the post reads
+vref at the end of each step after checking that it moved less than 1 uV over
+the step's last 2 ms. At tt, ss and ff that gives 0.899, 0.875 and 0.922 %/V,
+with at most 0.37 uV of movement (``signoff sim signoff/cumcornerref.toml line
+--corner tt,ss,ff``, schematic, 17 s on three threads), against 0.899, 0.874
+and 0.922 %/V from the dc sweep. The tc bench keeps its dc sweep of temperature,
+which ran clean at all three corners in the same CI run.
