@@ -113,10 +113,11 @@ ff      no count     2        45 (1.8 V)   0
 
 At ff, 1.8 V, 0 C the sensor bench stopped on a time step of 7e-18 s at 43 us,
 just after osc_en rose; the code there is the startup bench's, whose search
-completed with code 2 (run named in doc/design_review.rst). From 27 to 0 C the
+completed with code 2 (run I of the README). From 27 to 0 C the
 count rises by 0.35 (ss) and 0.38 (tt) in ln, and from 27 to 70 C it falls by
-0.44 (ss), 0.48 (tt) and 0.52 (ff), so at 0 C the search picks one code above
-the corner's and at 70 C the ss-sized replica at every corner. The precharge
+0.44 (ss), 0.48 (tt) and 0.52 (ff), so at 0 C the search picks the next code
+up at ss and tt (ff keeps code 2) and at 70 C the ss-sized replica at every
+corner. The precharge
 and settling serve whatever code is picked (startup bench at 0 and 70 C).
 
 At ss, 1.0 V, 0 C the sensor post gives vb 52.9 mV above its held osc_en

@@ -22,3 +22,19 @@ circuit with the rings held off (schematic, ss, 1.0 V, 0 C), where every
 window of the whole bench reached its own level: 88.91, 79.63 and 71.91 mV for
 the ss-, tt- and ff-sized replicas and 79.59 mV for the tt-sized replica
 alone with the other two disabled.
+
+osc_bias's enable inverter
+--------------------------
+
+osc_bias stays powered after calibration, and its enable inverter (Mi1 to Mi3,
+making en_b from osc_en) was also at minimum length. It is now a pfet of
+0.42/1 um over two stacked nfets of 0.42/1 um. The idle bench's stretch row
+idle_corner at ff, 1.8 V, 70 C reads 16.36 nA in run I of the README (10.18 nA
+analog and 6.18 nA of synthesised cells as transistors), against 14.82 nA at
+commit ff6d9d0 before the change (9.50 and 5.32 nA, ``signoff sim
+signoff/cumcornerref.toml idle --corner ff`` run outside CI at that commit).
+The two figures do not isolate the inverter: between the two commits the rings,
+the bias and the precharge were rebuilt, which moves the analog part, and the
+logic's deck now releases the cells from reset instead of solving an operating
+point with rst_n high, which once the kit library was included in the deck
+itself left two flops at mid-rail (benches/idle.py).

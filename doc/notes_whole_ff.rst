@@ -64,7 +64,7 @@ design (doc/notes_precharge_cutoff.rst), down to 70.5 mV, and only then rises to
 the ff-sized replica's 90.4 mV within 64 us. A search at 70 C goes through a
 like hand-over at SELECT, where the precharge holds the chosen replica for one
 slow cycle; the startup bench judges only its settling, which it meets (0.31 ms
-at ff, 70 C in the startup run of doc/design_review.rst).
+at ff, 70 C in run I of the README).
 
 A scratch deck of the bench's netlist with the rings held off (the same
 sequence from 100 us on, 2 s a run) gives the dip for three cut-off speeds, set

@@ -36,17 +36,17 @@ does not depend on the widths.
 Zero-TC points at lvt L = 0.5 um (``build/pair_sweep/zero_tc.txt`` has every
 length pair):
 
-========  =====  ======  ======  ======  ======  ======  ======
-svt L     ratio  VREF    tau0    ratio   VREF    ratio   VREF
-(um)      tt     tt      tt      ss      ss      ff      ff
-========  =====  ======  ======  ======  ======  ======  ======
-0.25      1.025  114 mV  0.97 ms 0.925   101 mV  1.121   128 mV
-0.28      0.918  99 mV   0.95 ms 0.830   87 mV   0.998   112 mV
-0.30      0.869  92 mV   0.98 ms 0.780   80 mV   0.935   103 mV
-0.35      0.737  78 mV   1.05 ms 0.639   66 mV   0.797   88 mV
-0.50      0.511  57 mV   1.36 ms 0.454   46 mV   0.551   66 mV
-1.00      0.624  46 mV   2.65 ms 0.515   35 mV   0.676   56 mV
-========  =====  ======  ======  ======  ======  ======  ======
+========  =====  ======  =======  ======  ======  ======  ======
+svt L     ratio  VREF    tau0     ratio   VREF    ratio   VREF
+(um)      tt     tt      tt       ss      ss      ff      ff
+========  =====  ======  =======  ======  ======  ======  ======
+0.25      1.025  114 mV  0.97 ms  0.925   101 mV  1.121   128 mV
+0.28      0.918  99 mV   0.95 ms  0.830   87 mV   0.998   112 mV
+0.30      0.869  92 mV   0.98 ms  0.780   80 mV   0.935   103 mV
+0.35      0.737  78 mV   1.05 ms  0.639   66 mV   0.797   88 mV
+0.50      0.511  57 mV   1.36 ms  0.454   46 mV   0.551   66 mV
+1.00      0.624  46 mV   2.65 ms  0.515   35 mV   0.676   56 mV
+========  =====  ======  =======  ======  ======  ======  ======
 
 The svt length is the strong knob. Its reverse short-channel effect raises
 the svt threshold steeply below 0.35 um, so the zero-TC point climbs from
@@ -79,16 +79,16 @@ the width to whole 20 um fingers.
 The sized pairs, each simulated at every corner
 (``build/pair_sweep/chosen.txt``, 1.2 V on the stack, box over 0 to 70 C):
 
-=========  ======  ===========  =======  ==========  ======  ======  =======
-sized for  corner  svt W / L    VREF     slope       box     TC      tau0
-                   (um)         (27 C)   (uV/C)      (mV)    (ppm/C) (ms)
-=========  ======  ===========  =======  ==========  ======  ======  =======
-ss         ss      500 / 0.260  90.01    -1.43       0.48    76      2.78
-tt         tt      580 / 0.285  89.64    -1.35       0.26    42      1.31
-ff         ff      660 / 0.315  90.00    1.69        0.16    25      0.62
-tt         ss      580 / 0.285  80.50    1.40        0.40    71      2.73
-tt         ff      580 / 0.285  99.21    -5.47       0.40    58      0.62
-=========  ======  ===========  =======  ==========  ======  ======  =======
+=========  ======  ===========  =======  ==========  ======  =======  =======
+sized for  corner  svt W / L    VREF     slope       box     TC       tau0
+                   (um)         (27 C)   (uV/C)      (mV)    (ppm/C)  (ms)
+=========  ======  ===========  =======  ==========  ======  =======  =======
+ss         ss      500 / 0.260  90.01    -1.43       0.48    76       2.78
+tt         tt      580 / 0.285  89.64    -1.35       0.26    42       1.31
+ff         ff      660 / 0.315  90.00    1.69        0.16    25       0.62
+tt         ss      580 / 0.285  80.50    1.40        0.40    71       2.73
+tt         ff      580 / 0.285  99.21    -5.47       0.40    58       0.62
+=========  ======  ===========  =======  ==========  ======  =======  =======
 
 Each replica sits within 0.4 mV of the target at its own corner with a
 slope under 2 uV/C. The ss- and ff-sized replicas use both knobs: the svt
