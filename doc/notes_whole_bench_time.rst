@@ -225,3 +225,16 @@ costs about 2 s of CPU at tt and 0.8 s at ff. The ff window is long
 because the slow ring runs at only 33 kHz at 1.8 V. At the 118.7 kHz that it
 gives at ff, 1.2 V, 27 C (doc/notes_count_length.rst), 20 cycles would take
 about 0.17 ms.
+
+With the rebuilt rings and the kit cells' extracted capacitance, the whole
+bench took 12.9, 13.1 and 11.5 minutes at tt, ss and ff in run I of the README
+(one thread a run, eight runs on eight cores). A copy of the tt run stopped at
+the end of its ring window (0.6 ms, 26 slow cycles) took 827 s on one thread
+with three other runs on the machine, so the ring window, under gear and
+chgtol = 1e-16 for the divider flops, is nearly all of it, and the replica
+windows cost little. Cutting each ring window to about 21 slow cycles would save
+some 15% and leave the runs over 10 minutes; the window and the options stay,
+and the overrun is listed (simulation_time). The ripple bench, 9.2 minutes a
+run, took 554, 535 and 497 s at tt, ss and ff with its step limit raised from
+20 to 50 ns in copies of run I's decks, no faster, so its time goes into the
+ripple's 2000 edges and not the step limit; the deck is unchanged.
