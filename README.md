@@ -10,7 +10,7 @@ cumcornerref is a voltage reference for SKY130 (sky130A) that draws less than 20
    |  rail_filter -> vddf         |   |  osc_bias -> vb     |   |  slow-cycle window |
    |  replica_ss --+ tgate --+    |   |  osc_fast (lvt)     |-->|  fast-cycle count  |--> code[1:0]
    |  replica_tt --+ tgate --+-vref   |  osc_slow (svt)     |-->|  thresholds, latch |--> done
-   |  replica_ff --+ tgate --+    |   |  clock clamp        |   |  sequencer         |<-- rst_n
+   |  replica_ff --+ tgate --+    |   |  clock clamp        |   |  sequencer         |<-- por_n, rst_n
    |             cap_mim filter   |   +---------^-----------+   +--+----+-----+------+
    +-----^--------------^---------+             | osc_en           |    |     |
          | en_*         | sel_*                 +------------------+    |     |
@@ -61,9 +61,9 @@ Two commands do all the work on a fresh machine with the tools listed below:
     make          # the whole circuit at typical (whole bench, tt), then build/plots/whole_tt.png of vref and both clocks
     make test     # leaf netlists, d_cosim library, pytest, then signoff run signoff/cumcornerref.toml
 
-At this commit the whole bench at tt takes about 14 minutes on one thread and gives works = 1; the plot is drawn even where a row misses, and `make` then exits non-zero naming the row.
+At this commit the whole bench at tt takes about 13 minutes on one thread and gives works = 1; the plot is drawn even where a row misses, and `make` then exits non-zero naming the row.
 
-`.ci/run` installs the Python packages of requirements.txt and Debian's make, git and patch, checks that the tools below are present, calls `make test` and prints signoff/pending. `make sensor-mismatch` runs the sensor's 30-seed mismatch sweep at each corner (about 3 hours of CPU, outside CI) and writes build/sensor_mismatch/summary.txt.
+`.ci/run` installs the Python packages of requirements.txt and Debian's make, git and patch, checks that the tools below are present, calls `make test` and prints signoff/pending. `make sensor-mismatch` runs the sensor's 30-seed mismatch sweep at each corner (about 5 hours of CPU, outside CI) and writes build/sensor_mismatch/summary.txt.
 
 The project needs these tools, which the machine image carries: ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Yosys, Magic (signoff extracts the kit cells' layouts with it), the SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`. signoff is the project's sign-off tool. It runs the benches at the corners of signoff/cumcornerref.limits.toml (a copy of the locked limits) and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which is the list of what is not met or not built yet.
 
