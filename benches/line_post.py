@@ -12,7 +12,7 @@ HOLD = 20e-3
 LEVELS = 17
 STEP = 0.05
 # vref at the end of a step must have stopped moving: its change over the last 2 ms
-# of the step, against 1% of the 50 mV step's own effect on vref at 1 %/V
+# of the step, about 2% of the 45 uV that a 50 mV step moves vref at 1 %/V
 LOOK_BACK = 2e-3
 MAX_DRIFT = 1e-6
 SAMPLE_LEAD = 20e-6

@@ -22,9 +22,6 @@ OUT = ROOT / "build" / "sensor_mismatch"
 
 def nominal(corner):
     folder = OUT / corner / "nominal"
-    runs = list(folder.glob("spec/sensor/*/post.log"))
-    if len(runs) == 1 and re.search(r"^count = \d+", runs[0].read_text(), re.M):
-        return runs[0].parent
     command = ["signoff", "sim", "signoff/cumcornerref.toml", "sensor", "--corner", corner, "--samples", "0",
                "--at", f"vdd={VDD}", "--at", f"temp={TEMP}", "-j", "1", "--out", str(folder)]
     subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
