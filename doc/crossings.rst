@@ -4,7 +4,8 @@ Crossings
 The three corners of signoff pair slow transistors with low supply and cold,
 and fast transistors with high supply and hot. The crossings below are the
 other ends of the specification's ranges. Each block's shortest bench was run
-once at each crossing, outside CI. Every figure is from the schematic.
+once at each crossing, outside CI. Every figure is from the schematic, in runs
+on commit 2b53243, whose circuit is that of run I of the README.
 
 Slow and fast transistors
 -------------------------
@@ -29,32 +30,32 @@ takes the other end of the crossing.
      - Result
    * - vref
      - ss, 1.8 V, 0 C
-     - 89.44 mV selected, 80.04 mV tt-sized
+     - 89.20 mV corner's replica on pins, 79.83 mV tt-sized
      -
      - printed
    * - vref
      - ff, 1.0 V, 70 C
-     - 89.75 mV selected, 98.62 mV tt-sized
+     - 89.74 mV corner's replica on pins, 98.61 mV tt-sized
      -
      - printed
    * - tc
      - ss, 1.8 V
-     - 156.9 ppm/C
+     - 191.8 ppm/C
      - 250 ppm/C
      - met
    * - tc
      - ff, 1.0 V
-     - 42.9 ppm/C
+     - 49.3 ppm/C
      - 250 ppm/C
      - met
    * - line
      - ss, 0 C
-     - 0.884 %/V
+     - no figure
      - 1 %/V
-     - met
+     - open
    * - line
      - ff, 70 C
-     - 1.002 %/V
+     - 1.003 %/V
      - 1 %/V
      - not met
    * - ripple
@@ -68,7 +69,14 @@ takes the other end of the crossing.
      - works = 1
      - open
 
-The line sensitivity of the ff-sized replica at ff and 70 C is 1.002 %/V,
+With the search acting, the code at these crossings follows temperature as
+the README's results state, and VREF is that of the replica picked.
+
+At ss and 0 C the line bench gives no figure: its post stops because vref
+still moves 217 uV in the last 2 ms of the first step, which holds 1.0 V for
+30 ms while the ss-sized replica charges vref from 0 V without the precharge.
+That step is too short at ss and 0 C. The
+line sensitivity of the ff-sized replica at ff and 70 C is 1.003 %/V,
 just over the specification's 1 %/V, which the specification sets at 27 C.
 At 27 C the same replica gives 0.922 %/V. The ripple bench was not run at the
 crossings because its run at tt, 1.2 V, 27 C passed 30 minutes with the clock
@@ -79,14 +87,16 @@ Passives against transistors
 ----------------------------
 
 signoff has no corner that pairs typical transistors with high or low
-resistors and capacitors. These runs use a scratch deck whose model lines are
-those that signoff writes for tt, with the rescap include lines and the
-resistor and capacitor parameter files swapped to the kit's
-res_high__cap_high and res_low__cap_low files. The deck holds ref_core with
-the tt-sized replica selected through kit-cell pin drivers, the 10 ohm feed and
-the 0.2 pF vref load, and it steps its operating points as the vref, tc and
-line benches do (tt transistors, 1.2 V, 27 C, supply 1.0 to 1.8 V for line,
-0 to 70 C for tc).
+resistors and capacitors. These runs take the decks that
+``signoff sim signoff/cumcornerref.toml vref --corner tt --samples 0`` (and
+the same for tc and line) writes on commit 2b53243, swap the rescap include
+lines and the resistor and capacitor parameter files to the kit's
+res_high__cap_high and res_low__cap_low files (parameters_res_high and
+parameters_cap_high, or low), run them in ngspice with signoff's .spiceinit,
+and read them with the benches' own posts, outside CI. The decks are the
+signoff benches at tt: the tt-sized replica on pins, the sensor held off, the
+10 ohm feed and the 0.2 pF vref load, tt transistors, 1.2 V and 27 C, supply
+1.0 to 1.8 V for line and 0 to 70 C for tc.
 
 .. list-table::
    :header-rows: 1
@@ -96,22 +106,23 @@ line benches do (tt transistors, 1.2 V, 27 C, supply 1.0 to 1.8 V for line,
      - Line, 27 C
      - TC, 1.2 V
    * - typical
-     - 89.59 mV
-     - 0.900 %/V
-     - 68 ppm/C
+     - 89.57 mV
+     - 0.899 %/V
+     - 81.9 ppm/C
    * - res and cap high
-     - 89.59 mV
-     - 0.900 %/V
-     - 68 ppm/C
+     - 89.57 mV
+     - 0.899 %/V
+     - 81.8 ppm/C
    * - res and cap low
-     - 89.59 mV
-     - 0.900 %/V
-     - 68 ppm/C
+     - 89.57 mV
+     - 0.899 %/V
+     - 81.9 ppm/C
 
-The reference carries no DC current through a resistor and holds no charge
-on a capacitor at an operating point, so the passives' corner does not move
-VREF, line or TC to the digits printed. The same deck at typical passives
-gives the figures of the signoff tc and line benches at tt (67.7 ppm/C and
-0.900 %/V). The passives act on the rail filter's ripple rejection and on the
+At an operating point the only DC current through a resistor is the
+replicas' supply current through the rail filter, and the capacitors' values
+do not enter, so the passives' corner does not move
+VREF or line to the digits printed, and moves TC by 0.1 ppm/C. At typical
+passives the decks give the figures of run I at tt (81.9 ppm/C and
+0.899 %/V). The passives act on the rail filter's ripple rejection and on the
 replica time constant, which the ripple and whole benches measure, and those
 were not run at these crossings.

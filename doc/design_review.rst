@@ -188,7 +188,7 @@ Every status rests on run I unless it names a scratch deck or a run outside CI: 
      - A rst_n pulse after done raised every en and sel at once, so VREF fell to 37 mV at ss, 1.0 V, 0 C.
      - serious
      - In a search after done sel stays at the latched code and the precharge stays off; at SELECT a switch moves only if the code changes; por_n alone clears the code.
-     - Restart bench at tt: in run I done is cleared and the second search ends 0.42 ms after the pulse with the same code 1, and vref moves at most 0.015 mV (0.017%) from its value before the pulse. tests/test_restart.py and the d_cosim case of tests/test_cosim.py. Met.
+     - Restart bench at tt: in run I done is cleared and the second search ends 0.42 ms after the pulse with the same code 1, and vref moves at most 0.015 mV (0.017%) from its value before the pulse. tests/test_restart.py and the d_cosim case of tests/test_cosim.py. Met with the code kept. A restart that changes the code enables and switches in the new replica on one slow edge, so vref dips and settles without the precharge (README, Pins); no transistor bench runs that case.
    * - 36
      - The whole bench judged the switch-over only in a merged window held by the precharge.
      - serious

@@ -85,7 +85,8 @@ towards the ss-sized replica at 4 ms (79.93 mV against 88.65 mV), and the
 figure is that approach, about 1.8 mV/ms, over the 0.32 ms of the second
 search. In the scratch transient above, a restart with the code kept moves
 no pin and VREF does not move. A restart that moves the code from 2 to 0 at ss, 1.0 V,
-0 C switches in a replica whose nodes have been up for one slow cycle, and
+0 C enables the new replica and closes its switch on the same slow edge, with
+its nodes near 0 V and no precharge, and
 VREF falls by 21.4 mV and 2 ms later still lies 23 mV below the new
 replica's 88.65 mV. A code change after
 done is therefore a settling of its own, as a search from power-up without

@@ -48,7 +48,7 @@ All figures are from simulations of the schematic; no layout is drawn yet. Rows 
 | Model against transistors | not built | at most 1.5 mV | open | |
 | Flow: routing, setup, hold, derate | not built | 0, 0 ns, 0 ns, 5 % | open | |
 
-The rings are starved in the tt-sized replica's own bins: one nfet_01v8_lvt 5 x 20/0.5 um (fast ring) or nfet_01v8 24 x 20/0.285 um (slow ring) a stage, nine stages a ring, with only the fall starved (doc/notes_ring_bins.rst). The thresholds (54 and 68, rtl/thresholds.svh) sit at the geometric means of the counts at 1.2 V, 27 C (48, 60 and 75), and every term of the count's error budget, with three sigma of mismatch, fits inside the distance to a threshold (doc/count_budget.rst). Over 0 to 70 C the decision cannot hold with two flavours at one bias (doc/notes_sensor_temperature.rst): at 0 C the search picks the next code up at ss and tt (1 and 2) and keeps 2 at ff, and at 70 C it picks the ss-sized replica at every corner, and the precharge and settling serve whichever code it picks.
+The rings are starved in the tt-sized replica's own bins: one nfet_01v8_lvt 5 x 20/0.5 um (fast ring) or nfet_01v8 24 x 20/0.285 um (slow ring) a stage, nine stages a ring, with only the fall starved (doc/notes_ring_bins.rst). The thresholds (54 and 68, rtl/thresholds.svh) sit at the geometric means of the counts at 1.2 V, 27 C (48, 60 and 75), and every term of the count's error budget, with three sigma of mismatch, fits inside the distance to a threshold (doc/count_budget.rst). Over 0 to 70 C the decision cannot hold with two flavours at one bias (doc/notes_sensor_temperature.rst): at 0 C the search picks the next code up at ss and tt (1 and 2) and keeps 2 at ff, and at 70 C it picks the ss-sized replica at every corner, and the precharge and settling serve whichever code it picks. TC and line sensitivity are met with the replica picked at 27 C. With the ff-sized replica that a power-up at ss, 1.8 V, 0 C can pick, both exceed the specification's limits: 251.7 ppm/C at ss, 1.8 V against 250, and 1.043 %/V at ss, 27 C against 1 (schematic, `signoff sim signoff/cumcornerref.toml tc --corner ss --samples 0 --at vdd=1.8 --at replica=2` and `line --corner ss --samples 0 --at temp=27 --at replica=2`, outside CI, on commit 2b53243, whose circuit is that of run I).
 
 doc/whole_tt.png is drawn by benches/plot_whole.py from the raw file of the whole bench at tt in run I (schematic): the precharge holds vref while the rings run, then the tt-, ss- and ff-sized replicas take vref in turn, the three merge, and the tt-sized replica is left alone.
 
@@ -92,8 +92,8 @@ Raw files are read with spicelib's RawRead (cornerref/rawfile.py), which raises 
 | vss | ground | |
 | vref | output | Filtered reference. The load is up to 0.2 pF to vss with no DC current. A load coupled to vdd adds ripple and is not supported. |
 | por_n | input | Active-low power-on reset from the host. It clears the latched code, so the next search starts from power-up, with the precharge. |
-| rst_n | input | Active-low reset. Its release starts a search. Asserted after done it restarts the search with the latched code kept on vref and the precharge off, and a switch moves only if the code changes. |
+| rst_n | input | Active-low reset. Its release starts a search. Asserted after done it restarts the search with the latched code kept on vref and the precharge off, and a switch moves only if the code changes. A restart whose count gives another code enables the new replica and closes its switch on the same slow edge, so vref dips and settles again without the precharge. |
 | code[1:0] | output | Latched replica code: 0 ss-sized, 1 tt-sized, 2 ff-sized |
 | done | output | High once the code is latched and the sensor is off |
 
-The analog top cumcornerref_analog has the pins vdd, vss, vref, en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff, pre_en, osc_en, clk_fast and clk_slow. pre_en enables the precharge of vref and the replicas' stack nodes, which the sequencer raises only in a search from power-up and lowers with done. The control pins are vdd-level logic inputs, and without the logic they choose the replica. A replica must be enabled (en_*) before its switch (sel_*) closes, and its switch closed before the previous one opens.
+The analog top cumcornerref_analog has the pins vdd, vss, vref, en_ss, en_tt, en_ff, sel_ss, sel_tt, sel_ff, pre_en, osc_en, clk_fast and clk_slow. pre_en enables the precharge of vref and the replicas' stack nodes, which the sequencer raises only in a search from power-up and lowers with done. The control pins are vdd-level logic inputs, and without the logic they choose the replica. A replica must be enabled (en_*) before its switch (sel_*) closes, and its switch closed before the previous one opens. The search breaks this order in a restart after done whose count gives another code.
